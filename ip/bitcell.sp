@@ -1,12 +1,17 @@
-* Rumzo zero-biased 5T cell
+* Rumzo zero-biased 5T cell, load PMOS stacked
 .subckt bitcell BL WL RL VDD VSS
-* access
-xm1 BL WL ST VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* stacked load on ST
-xm2a VDD STB NL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm2b NL STB ST VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* driver and loop
-xm3 STB ST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm4 STB ST N VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm5 N RL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* access: l=0.2u leaks four times more per width than 0.13u, so the idle level can sit lower
+xm1 BL WL ST VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* load on ST: two in series cut the off-current threefold against one device
+xm2a VDD STB NL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
+xm2b NL STB ST VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
+
+* driver and STB load: trip near 0.65 V keeps zeros far from flipping
+xm3 STB ST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm4 STB ST N VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.06p ad=0.102p ps=1.0u pd=1.28u
+
+* loop cut, off while RL is high
+xm5 N RL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.06p ps=1.28u pd=1.0u
 .ends bitcell
