@@ -1,4 +1,5 @@
 * column write and read check
+.include ip/column.sp
 
 vdd vdd 0 {vdd}
 vsel sel_s 0 {vdd}

@@ -1,4 +1,5 @@
 * Rumzo macro: checkerboard and its inverse written and read back on all 16 words
+.include ip/rumzo.sp
 vdd vdd 0 {vdd}
 
 * clock, reset and static pins through kit buffers, phase codes 00 00 010 00
