@@ -1,5 +1,6 @@
 * Rumzo macro: checkerboard and its inverse written and read back on all 16 words
 .include ip/rumzo.sp
+.include ip/column.sp
 vdd vdd 0 {vdd}
 
 * clock, reset and static pins through kit buffers, phase codes 00 00 010 00

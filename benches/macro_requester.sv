@@ -87,28 +87,24 @@ endmodule
 
 // d_cosim top of the macro benches: the sequencer and the requester in one
 // library, because a second d_cosim instance in the same ngspice run crashes it.
-// REQ, WE and READY stay inside; every pin of the macro crosses the bridges.
-// The first node of each bracket in the deck is the top bit.
+// vlnggen's shim shifts an int, so neither vector may pass 32 bits: a checkerboard
+// needs only two DIN lines (even and odd bits), and DONE rises only once every
+// bit has been checked. The first node of each bracket is the top bit.
 //
-// | bits  | inputs | outputs  |
-// |-------|--------|----------|
-// | 48    |        | ready    |
-// | 47:41 |        | acc, wl_en, rl_en, bl_float, wr_en, sa_en, keep |
-// | 40:37 |        | addr     |
-// | 36:21 |        | din      |
-// | 26    | clk    |          |
-// | 25    | rst_n  |          |
-// | 24:16 | t_dis, t_cut, t_wl, t_sns |  |
-// | 20:11 |        | errors   |
-// | 15:0  | dout   |          |
-// | 10:1  |        | checked  |
-// | 0     |        | done     |
+// | bits  | inputs                    | outputs                                     |
+// |-------|---------------------------|---------------------------------------------|
+// | 26    | clk                       |                                             |
+// | 25    | rst_n                     |                                             |
+// | 24:16 | t_dis, t_cut, t_wl, t_sns | ready, acc, wl_en, rl_en, bl_float, wr_en, sa_en, keep (24:17) |
+// | 15:0  | dout                      | addr (16:13), din odd and even (12:11), errors (10:1), done (0) |
 module rumzo_macro_cosim (
   input  logic [26:0] inputs,
-  output logic [48:0] outputs
+  output logic [24:0] outputs
 );
 
-  logic req, we, ready;
+  logic        req, we, ready, done;
+  logic [15:0] din;
+  logic [9:0]  checked;
 
   rumzo_sequencer sequencer (
     .clk(inputs[26]),
@@ -120,16 +116,14 @@ module rumzo_macro_cosim (
     .t_wl(inputs[20:18]),
     .t_sns(inputs[17:16]),
     .ready(ready),
-    .acc(outputs[47]),
-    .wl_en(outputs[46]),
-    .rl_en(outputs[45]),
-    .bl_float(outputs[44]),
-    .wr_en(outputs[43]),
-    .sa_en(outputs[42]),
-    .keep(outputs[41])
+    .acc(outputs[23]),
+    .wl_en(outputs[22]),
+    .rl_en(outputs[21]),
+    .bl_float(outputs[20]),
+    .wr_en(outputs[19]),
+    .sa_en(outputs[18]),
+    .keep(outputs[17])
   );
-
-  assign outputs[48] = ready;
 
   rumzo_requester requester (
     .clk(inputs[26]),
@@ -138,11 +132,15 @@ module rumzo_macro_cosim (
     .dout(inputs[15:0]),
     .req(req),
     .we(we),
-    .addr(outputs[40:37]),
-    .din(outputs[36:21]),
-    .errors(outputs[20:11]),
-    .checked(outputs[10:1]),
-    .done(outputs[0])
+    .addr(outputs[16:13]),
+    .din(din),
+    .errors(outputs[10:1]),
+    .checked(checked),
+    .done(done)
   );
+
+  assign outputs[24] = ready;
+  assign outputs[12:11] = din[1:0];
+  assign outputs[0] = done && checked == 10'd512;
 
 endmodule
