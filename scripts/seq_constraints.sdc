@@ -1,0 +1,25 @@
+# Sequencer timing constraints, 1 GHz bench clock
+
+create_clock -name clk -period 1.0 [get_ports clk]
+set_clock_uncertainty 0.02 [get_clocks clk]
+
+# Requester side: REQ and WE are launched by the same clock
+set_input_delay 0.2 -clock clk [get_ports {req we}]
+set_input_transition 0.1 [all_inputs]
+
+# The phase lengths are static pins, set before reset is released and never
+# changed while the sequencer runs, so no path from them is timed.
+set_false_path -from [get_ports {t_dis[*] t_cut[*] t_wl[*] t_sns[*]}]
+
+# RST_N is released while REQ is low, when the clock gate holds the flops'
+# clock off, so recovery and removal against the clock do not apply.
+set_false_path -from [get_ports rst_n]
+
+# Outputs go to buffers in the macro and must settle well within the cycle
+set_output_delay 0.3 -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
+
+# WE is held from REQ until READY rises, and no flop or output acts on it
+# before the second edge after the request is taken.
+set_multicycle_path 2 -setup -from [get_ports we]
+set_multicycle_path 1 -hold -from [get_ports we]

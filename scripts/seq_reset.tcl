@@ -1,0 +1,27 @@
+#!/usr/bin/env tclsh
+# Sequencer reset bench in Icarus. Run from the project root.
+
+set root [pwd]
+set out $root/build/seq
+file mkdir $out
+
+if {[catch {exec -ignorestderr iverilog -g2012 -o $out/seq_reset.vvp -s seq_reset_tb \
+    $root/rtl/sequencer.sv $root/benches/seq_reset_tb.sv} message]} {
+  puts stderr $message
+  exit 1
+}
+if {[catch {exec vvp -n $out/seq_reset.vvp} log]} {
+  puts stderr $log
+  exit 1
+}
+set found 0
+foreach line [split $log "\n"] {
+  if {[regexp {^(\w+) = (\d+)$} $line -> name value]} {
+    puts $line
+    if {$name eq "reset_unknowns"} { incr found }
+  }
+}
+if {$found != 1} {
+  puts stderr "no reset_unknowns from the run"
+  exit 1
+}

@@ -1,0 +1,86 @@
+# Sequencer to kit standard cells, as Verilog and as a SPICE subcircuit
+# yosys -c scripts/seq_synth.tcl  (from the project root, PDK_ROOT set)
+
+yosys -import
+
+set root [pwd]
+set out $root/build/seq
+file mkdir $out
+set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+set liberty $cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set kit_spice $cells/spice/sg13g2_stdcell.spice
+
+# Synthesis
+read_liberty -lib $liberty
+read_slang -D RUMZO_CELLS --top rumzo_sequencer $root/rtl/sequencer.sv
+hierarchy -top rumzo_sequencer
+# The load logic stays apart until mapped, so that abc times the state
+# logic alone; its inputs are static pins.
+synth -top rumzo_sequencer -noabc
+dfflibmap -liberty $liberty
+abc -liberty $liberty -D 400
+flatten
+opt_clean
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+insbuf -buf sg13g2_buf_1 A X
+opt_clean -purge
+check -assert
+tee -o $out/sequencer_stat.txt stat -liberty $liberty
+write_verilog -noattr -noexpr -nohex -nodec $out/sequencer_cells.v
+
+# Port order of every kit cell, from its SPICE subcircuit
+set kit_ports [dict create]
+set handle [open $kit_spice r]
+while {[gets $handle line] >= 0} {
+  if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+    dict set kit_ports $name [regexp -all -inline {\S+} $ports]
+  }
+}
+close $handle
+
+# Structural Verilog to SPICE
+proc spice_net {name} {
+  set name [string trim $name]
+  if {[regexp {^\\(\S+)$} $name -> bare]} { set name $bare }
+  return [string map {[ _ ] "" . _} $name]
+}
+
+set handle [open $out/sequencer_cells.v r]
+set netlist [read $handle]
+close $handle
+
+if {[regexp {\massign\M} $netlist]} {
+  error "netlist still holds assign statements"
+}
+
+set order {clk rst_n req we t_dis0 t_dis1 t_cut0 t_cut1 t_wl0 t_wl1 t_wl2 t_sns0 t_sns1
+  ready acc wl_en rl_en bl_float wr_en sa_en keep VDD VSS}
+
+set lines {}
+set count 0
+foreach {all type instance body} [regexp -all -inline {(sg13g2_\w+)\s+(\S+)\s*\(([^;]*)\);} $netlist] {
+  if {![dict exists $kit_ports $type]} {
+    error "no kit subcircuit for $type"
+  }
+  set pins [dict create VDD VDD VSS VSS]
+  foreach {match pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $body] {
+    dict set pins $pin [spice_net $net]
+  }
+  set nodes {}
+  foreach port [dict get $kit_ports $type] {
+    if {![dict exists $pins $port]} {
+      error "$instance ($type) leaves $port open"
+    }
+    lappend nodes [dict get $pins $port]
+  }
+  lappend lines "x[spice_net $instance] [join $nodes] $type"
+  incr count
+}
+
+set handle [open $out/sequencer_cells.sp w]
+puts $handle "* rumzo_sequencer as kit standard cells, written by scripts/seq_synth.tcl"
+puts $handle ".subckt rumzo_sequencer_cells [join $order]"
+foreach line $lines { puts $handle $line }
+puts $handle ".ends rumzo_sequencer_cells"
+close $handle
+puts "sequencer_cells.sp: $count cells"
