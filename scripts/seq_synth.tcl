@@ -14,12 +14,9 @@ set kit_spice $cells/spice/sg13g2_stdcell.spice
 read_liberty -lib $liberty
 read_slang -D RUMZO_CELLS --top rumzo_sequencer $root/rtl/sequencer.sv
 hierarchy -top rumzo_sequencer
-# The load logic stays apart until mapped, so that abc times the state
-# logic alone; its inputs are static pins.
-synth -top rumzo_sequencer -noabc
+synth -top rumzo_sequencer -flatten
 dfflibmap -liberty $liberty
-abc -liberty $liberty -D 400
-flatten
+abc -liberty $liberty -D 1000
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X
@@ -42,7 +39,7 @@ close $handle
 proc spice_net {name} {
   set name [string trim $name]
   if {[regexp {^\\(\S+)$} $name -> bare]} { set name $bare }
-  return [string map {[ _ ] "" . _} $name]
+  return [string map {[ "" ] "" . _} $name]
 }
 
 set handle [open $out/sequencer_cells.v r]
