@@ -33,39 +33,15 @@ module rumzo_sequencer (
   logic last;
   logic [2:0] count;
 
-  // Static loads, for a read and for a write
-  logic [2:0] setup_load, write_setup_load;
-  logic [2:0] read_word_load, read_sense_load, read_idle_load;
-  logic [2:0] write_word_load, write_sense_load, write_idle_load;
-  logic read_word_last, read_sense_last, read_idle_last;
-  logic write_word_last, write_sense_last, write_idle_last;
-
-  rumzo_sequencer_loads read_loads (
-    .we(1'b0), .t_dis, .t_cut, .t_wl, .t_sns,
-    .setup_load, .word_load(read_word_load), .word_last(read_word_last),
-    .sense_load(read_sense_load), .sense_last(read_sense_last),
-    .idle_load(read_idle_load), .idle_last(read_idle_last)
-  );
-
-  rumzo_sequencer_loads write_loads (
-    .we(1'b1), .t_dis, .t_cut, .t_wl, .t_sns,
-    .setup_load(write_setup_load), .word_load(write_word_load),
-    .word_last(write_word_last), .sense_load(write_sense_load),
-    .sense_last(write_sense_last), .idle_load(write_idle_load),
-    .idle_last(write_idle_last)
-  );
-
-  // WE is held from REQ until READY and is first used two edges after the
-  // request is taken, so its muxes are timed as two-cycle paths.
-  logic [2:0] word_load, sense_load, idle_load;
+  // Static loads, kept apart so that synthesis times the state logic alone
+  logic [2:0] setup_load, word_load, sense_load, idle_load;
   logic word_last, sense_last, idle_last;
 
-  assign word_load = we ? write_word_load : read_word_load;
-  assign word_last = we ? write_word_last : read_word_last;
-  assign sense_load = we ? write_sense_load : read_sense_load;
-  assign sense_last = we ? write_sense_last : read_sense_last;
-  assign idle_load = we ? write_idle_load : read_idle_load;
-  assign idle_last = we ? write_idle_last : read_idle_last;
+  rumzo_sequencer_loads loads (
+    .we, .t_dis, .t_cut, .t_wl, .t_sns,
+    .setup_load, .word_load, .word_last, .sense_load, .sense_last,
+    .idle_load, .idle_last
+  );
 
   // Next state
   logic in_idle, in_setup, in_word, in_sense, zero, take;
@@ -174,7 +150,7 @@ endmodule
 // group REST runs while the flag is low, and the count then goes on through
 // the KEEP tail with READY high. The tail is the six steps from 001 back to
 // 000, so TAIL cannot be changed alone.
-module rumzo_sequencer_loads (
+module rumzo_sequencer_lengths (
   input  logic       we,
   input  logic [1:0] t_dis,
   input  logic [1:0] t_cut,
@@ -225,5 +201,52 @@ module rumzo_sequencer_loads (
     idle_last = (rest_cycles == 0);
     idle_load = idle_last ? ahead(TAIL) : ahead(rest_cycles - 1);
   end
+
+endmodule
+
+// Loads of a read and of a write, chosen by WE. WE is held from REQ until
+// READY and is first used two edges after the request is taken, so the mux
+// is timed as a two-cycle path.
+(* keep_hierarchy *)
+module rumzo_sequencer_loads (
+  input  logic       we,
+  input  logic [1:0] t_dis,
+  input  logic [1:0] t_cut,
+  input  logic [2:0] t_wl,
+  input  logic [1:0] t_sns,
+  output logic [2:0] setup_load,
+  output logic [2:0] word_load,
+  output logic       word_last,
+  output logic [2:0] sense_load,
+  output logic       sense_last,
+  output logic [2:0] idle_load,
+  output logic       idle_last
+);
+
+  logic [2:0] read_word, read_sense, read_idle;
+  logic [2:0] write_word, write_sense, write_idle, write_setup;
+  logic read_word_last, read_sense_last, read_idle_last;
+  logic write_word_last, write_sense_last, write_idle_last;
+
+  rumzo_sequencer_lengths read_lengths (
+    .we(1'b0), .t_dis, .t_cut, .t_wl, .t_sns,
+    .setup_load, .word_load(read_word), .word_last(read_word_last),
+    .sense_load(read_sense), .sense_last(read_sense_last),
+    .idle_load(read_idle), .idle_last(read_idle_last)
+  );
+
+  rumzo_sequencer_lengths write_lengths (
+    .we(1'b1), .t_dis, .t_cut, .t_wl, .t_sns,
+    .setup_load(write_setup), .word_load(write_word), .word_last(write_word_last),
+    .sense_load(write_sense), .sense_last(write_sense_last),
+    .idle_load(write_idle), .idle_last(write_idle_last)
+  );
+
+  assign word_load = we ? write_word : read_word;
+  assign word_last = we ? write_word_last : read_word_last;
+  assign sense_load = we ? write_sense : read_sense;
+  assign sense_last = we ? write_sense_last : read_sense_last;
+  assign idle_load = we ? write_idle : read_idle;
+  assign idle_last = we ? write_idle_last : read_idle_last;
 
 endmodule

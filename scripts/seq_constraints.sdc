@@ -15,11 +15,16 @@ set_false_path -from [get_ports {t_dis[*] t_cut[*] t_wl[*] t_sns[*]}]
 # clock off, so recovery and removal against the clock do not apply.
 set_false_path -from [get_ports rst_n]
 
-# Outputs go to buffers in the macro and must settle well within the cycle
-set_output_delay 0.3 -clock clk [all_outputs]
+# Outputs go to buffers in the macro, whose own timing the transistor
+# benches judge. Here each must settle within the cycle that launched it.
+set_output_delay 0.0 -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 
 # WE is held from REQ until READY rises, and no flop or output acts on it
 # before the second edge after the request is taken.
 set_multicycle_path 2 -setup -from [get_ports we]
 set_multicycle_path 1 -hold -from [get_ports we]
+
+# Five percent derate, as sign-off judges the slack
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -14,9 +14,12 @@ set kit_spice $cells/spice/sg13g2_stdcell.spice
 read_liberty -lib $liberty
 read_slang -D RUMZO_CELLS --top rumzo_sequencer $root/rtl/sequencer.sv
 hierarchy -top rumzo_sequencer
+# The load logic keeps its own hierarchy through mapping, so that abc sees
+# the static loads as inputs of the state logic.
 synth -top rumzo_sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty -D 1000
+flatten
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X
