@@ -20,12 +20,12 @@ xbdin din din_s vdd 0 sg13g2_buf_2
 vsa_en sa_en_s 0 pwl(0 0 16n 0 16.05n {vdd} 17n {vdd} 17.05n 0 36n 0 36.05n {vdd} 37n {vdd} 37.05n 0)
 xbsa_en sa_en sa_en_s vdd 0 sg13g2_buf_2
 * selected row 0 drivers, 15 idle rows
-xrails acc vddw vssw vdd 0 wl_rails
-xwl0 sel wl_en acc vidle wl0 vddw vssw vdd 0 wl_driver
+xrails acc act actb idleg vddw vssw vdd 0 wl_rails
+xwl0 sel wl_en act actb idleg vidle wl0 vddw vssw vdd 0 wl_driver
 xrl0 sel rl_en rl0 vdd 0 rl_driver
 cwl0 wl0 0 8f
 crl0 rl0 0 8f
-xwlu 0 wl_en acc vidle wlu vddw vssw vdd 0 wl_driver
+xwlu 0 wl_en act actb idleg vidle wlu vddw vssw vdd 0 wl_driver
 xrlu 0 rl_en rlu vdd 0 rl_driver
 cwlu wlu 0 8f
 * idle level from a divider for now

@@ -24,70 +24,70 @@ vtrim0 trim0_s 0 0
 xbtrim0 trim0 trim0_s vdd 0 sg13g2_buf_1
 vtrim1 trim1_s 0 {vdd}
 xbtrim1 trim1 trim1_s vdd 0 sg13g2_buf_1
-xrails acc vddw vssw vdd 0 wl_rails
+xrails acc act actb idleg vddw vssw vdd 0 wl_rails
 xladder trim0 trim1 keep vidle vref vdd 0 ladder
 * every row driver of the macro hangs on VIDLE
-xwl0 sel wl_en acc vidle wl0 vddw vssw vdd 0 wl_driver
+xwl0 sel wl_en act actb idleg vidle wl0 vddw vssw vdd 0 wl_driver
 xrl0 sel rl_en rl0 vdd 0 rl_driver
 cwl0 wl0 0 8f
 crl0 rl0 0 8f
-xwl1 sel wl_en acc vidle wl1 vddw vssw vdd 0 wl_driver
+xwl1 sel wl_en act actb idleg vidle wl1 vddw vssw vdd 0 wl_driver
 xrl1 sel rl_en rl1 vdd 0 rl_driver
 cwl1 wl1 0 8f
 crl1 rl1 0 8f
-xwl2 sel wl_en acc vidle wl2 vddw vssw vdd 0 wl_driver
+xwl2 sel wl_en act actb idleg vidle wl2 vddw vssw vdd 0 wl_driver
 xrl2 sel rl_en rl2 vdd 0 rl_driver
 cwl2 wl2 0 8f
 crl2 rl2 0 8f
-xwl3 sel wl_en acc vidle wl3 vddw vssw vdd 0 wl_driver
+xwl3 sel wl_en act actb idleg vidle wl3 vddw vssw vdd 0 wl_driver
 xrl3 sel rl_en rl3 vdd 0 rl_driver
 cwl3 wl3 0 8f
 crl3 rl3 0 8f
-xwl4 sel wl_en acc vidle wl4 vddw vssw vdd 0 wl_driver
+xwl4 sel wl_en act actb idleg vidle wl4 vddw vssw vdd 0 wl_driver
 xrl4 sel rl_en rl4 vdd 0 rl_driver
 cwl4 wl4 0 8f
 crl4 rl4 0 8f
-xwl5 sel wl_en acc vidle wl5 vddw vssw vdd 0 wl_driver
+xwl5 sel wl_en act actb idleg vidle wl5 vddw vssw vdd 0 wl_driver
 xrl5 sel rl_en rl5 vdd 0 rl_driver
 cwl5 wl5 0 8f
 crl5 rl5 0 8f
-xwl6 sel wl_en acc vidle wl6 vddw vssw vdd 0 wl_driver
+xwl6 sel wl_en act actb idleg vidle wl6 vddw vssw vdd 0 wl_driver
 xrl6 sel rl_en rl6 vdd 0 rl_driver
 cwl6 wl6 0 8f
 crl6 rl6 0 8f
-xwl7 sel wl_en acc vidle wl7 vddw vssw vdd 0 wl_driver
+xwl7 sel wl_en act actb idleg vidle wl7 vddw vssw vdd 0 wl_driver
 xrl7 sel rl_en rl7 vdd 0 rl_driver
 cwl7 wl7 0 8f
 crl7 rl7 0 8f
-xwl8 sel wl_en acc vidle wl8 vddw vssw vdd 0 wl_driver
+xwl8 sel wl_en act actb idleg vidle wl8 vddw vssw vdd 0 wl_driver
 xrl8 sel rl_en rl8 vdd 0 rl_driver
 cwl8 wl8 0 8f
 crl8 rl8 0 8f
-xwl9 sel wl_en acc vidle wl9 vddw vssw vdd 0 wl_driver
+xwl9 sel wl_en act actb idleg vidle wl9 vddw vssw vdd 0 wl_driver
 xrl9 sel rl_en rl9 vdd 0 rl_driver
 cwl9 wl9 0 8f
 crl9 rl9 0 8f
-xwl10 sel wl_en acc vidle wl10 vddw vssw vdd 0 wl_driver
+xwl10 sel wl_en act actb idleg vidle wl10 vddw vssw vdd 0 wl_driver
 xrl10 sel rl_en rl10 vdd 0 rl_driver
 cwl10 wl10 0 8f
 crl10 rl10 0 8f
-xwl11 sel wl_en acc vidle wl11 vddw vssw vdd 0 wl_driver
+xwl11 sel wl_en act actb idleg vidle wl11 vddw vssw vdd 0 wl_driver
 xrl11 sel rl_en rl11 vdd 0 rl_driver
 cwl11 wl11 0 8f
 crl11 rl11 0 8f
-xwl12 sel wl_en acc vidle wl12 vddw vssw vdd 0 wl_driver
+xwl12 sel wl_en act actb idleg vidle wl12 vddw vssw vdd 0 wl_driver
 xrl12 sel rl_en rl12 vdd 0 rl_driver
 cwl12 wl12 0 8f
 crl12 rl12 0 8f
-xwl13 sel wl_en acc vidle wl13 vddw vssw vdd 0 wl_driver
+xwl13 sel wl_en act actb idleg vidle wl13 vddw vssw vdd 0 wl_driver
 xrl13 sel rl_en rl13 vdd 0 rl_driver
 cwl13 wl13 0 8f
 crl13 rl13 0 8f
-xwl14 sel wl_en acc vidle wl14 vddw vssw vdd 0 wl_driver
+xwl14 sel wl_en act actb idleg vidle wl14 vddw vssw vdd 0 wl_driver
 xrl14 sel rl_en rl14 vdd 0 rl_driver
 cwl14 wl14 0 8f
 crl14 rl14 0 8f
-xwl15 sel wl_en acc vidle wl15 vddw vssw vdd 0 wl_driver
+xwl15 sel wl_en act actb idleg vidle wl15 vddw vssw vdd 0 wl_driver
 xrl15 sel rl_en rl15 vdd 0 rl_driver
 cwl15 wl15 0 8f
 crl15 rl15 0 8f

@@ -2,7 +2,9 @@
 // back on all 16 words through the READY handshake. It counts every DOUT bit
 // that differs from the pattern, and every bit it has checked, so a run that
 // stops early reports the unchecked bits as errors.
-module rumzo_requester (
+module rumzo_requester #(
+  parameter int Accesses = 64
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        ready,
@@ -15,8 +17,6 @@ module rumzo_requester (
   output logic [9:0]  checked,
   output logic        done
 );
-
-  localparam int Accesses = 64;
 
   typedef enum logic [1:0] {Start, Issued, Busy, Finished} state_t;
 
@@ -97,7 +97,9 @@ endmodule
 // | 25    | rst_n                     |                                             |
 // | 24:16 | t_dis, t_cut, t_wl, t_sns | ready, acc, wl_en, rl_en, bl_float, wr_en, sa_en, keep (24:17) |
 // | 15:0  | dout                      | addr (16:13), din odd and even (12:11), errors (10:1), done (0) |
-module rumzo_macro_cosim (
+module rumzo_macro_cosim #(
+  parameter int Accesses = 64
+) (
   input  logic [26:0] inputs,
   output logic [24:0] outputs
 );
@@ -125,7 +127,10 @@ module rumzo_macro_cosim (
     .keep(outputs[17])
   );
 
-  rumzo_requester requester (
+  // reads are the accesses from the sixteenth on, in groups of sixteen
+  localparam int Reads = (Accesses > 16 ? (Accesses > 32 ? (Accesses > 48 ? Accesses - 32 : 16) : Accesses - 16) : 0);
+
+  rumzo_requester #(.Accesses(Accesses)) requester (
     .clk(inputs[26]),
     .rst_n(inputs[25]),
     .ready(ready),
@@ -141,6 +146,6 @@ module rumzo_macro_cosim (
 
   assign outputs[24] = ready;
   assign outputs[12:11] = din[1:0];
-  assign outputs[0] = done && checked == 10'd512;
+  assign outputs[0] = done && checked == 10'(16 * Reads);
 
 endmodule

@@ -1,29 +1,5 @@
 * Rumzo three-level word-line driver: VDD when selected, VIDLE at rest, ground under ACC
-.subckt wl_driver SEL WL_EN ACC VIDLE WL VDDW VSSW VDD VSS
-
-* ACC delayed by four inverters for break before make
-xd1p A1 ACC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd1n A1 ACC VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd2p A2 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd2n A2 A1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd3p A3 A2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd3n A3 A2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd4p ACCD A3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd4n ACCD A3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* ACTB = NAND(ACC, ACCD), ACT its inverse
-xt1p ACTB ACC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2p ACTB ACCD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt1n ACTB ACC T1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.06p ps=1.28u pd=1.0u
-xt2n T1 ACCD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.06p ad=0.102p ps=1.0u pd=1.28u
-xt3p ACT ACTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3n ACT ACTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* IDLEG = NOR(ACC, ACCD): idle switch only while both are low
-xi1p I1 ACC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.12p ps=1.88u pd=1.6u
-xi2p IDLEG ACCD I1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.12p ad=0.204p ps=1.6u pd=1.88u
-xi1n IDLEG ACC VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xi2n IDLEG ACCD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.subckt wl_driver SEL WL_EN ACT ACTB IDLEG VIDLE WL VDDW VSSW VDD VSS
 
 * X = SEL and WL_EN
 xs1p XB SEL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -59,9 +35,36 @@ xng WL GNDG VSSW VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.4
 xni WL IDLEG VIDLE VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 .ends wl_driver
 
-* Shared header and footer of the 16 output stages. At rest both are off, so the off-current of
-* sixteen pull-ups and ground switches into VIDLE is cut to that of one stacked device each.
-.subckt wl_rails ACC VDDW VSSW VDD VSS
+* Shared timing, header and footer of the 16 word-line drivers. At rest header and footer are
+* off, so the off-current of sixteen pull-ups and ground switches into VIDLE is cut to that of
+* one stacked device each.
+.subckt wl_rails ACC ACT ACTB IDLEG VDDW VSSW VDD VSS
+
+* ACC delayed by four inverters for break before make
+xd1p A1 ACC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd1n A1 ACC VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xd2p A2 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd2n A2 A1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xd3p A3 A2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd3n A3 A2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xd4p ACCD A3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd4n ACCD A3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ACTB = NAND(ACC, ACCD), ACT its inverse, each on sixteen gates
+xt1p ACTB ACC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xt2p ACTB ACCD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xt1n ACTB ACC T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.2p ps=2.68u pd=2.4u
+xt2n T1 ACCD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.34p ps=2.4u pd=2.68u
+xt3p ACT ACTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.34p ad=0.68p ps=3.7u pd=5.36u
+xt3n ACT ACTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* IDLEG = NOR(ACC, ACCD): idle switches only while both are low, sixteen of them
+xi1p I1 ACC VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.48p ps=4.2u pd=4.8u
+xi2p IDLEG ACCD I1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.48p ad=0.41p ps=4.8u pd=4.2u
+xi1n IDLEG ACC VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xi2n IDLEG ACCD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+
 xip ACCB ACC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xin ACCB ACC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

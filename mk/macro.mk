@@ -1,16 +1,26 @@
-# The macro benches' d_cosim library: sequencer and requester, built with vlnggen.
+# The macro benches' d_cosim libraries: sequencer and requester, built with vlnggen.
+# The read bench stops after 16 writes and two reads.
 
 BENCH_BUILD := build/bench
 MACRO_COSIM := $(BENCH_BUILD)/rumzo_macro_cosim.so
+READ_COSIM := $(BENCH_BUILD)/rumzo_read_cosim.so
 
 .PHONY: requester
-requester: $(MACRO_COSIM)
+requester: $(MACRO_COSIM) $(READ_COSIM)
+
+# name, folder, accesses
+define vlnggen_bench
+	rm -rf $(2)
+	mkdir -p $(2)
+	cp benches/macro_requester.sv $(2)/rumzo_macro_cosim.v
+	cd $(2) && ngspice -b vlnggen -- -sv -Wno-fatal -Wno-lint -Wno-style -GAccesses=$(3) \
+	    --top-module rumzo_macro_cosim $(abspath rtl/sequencer.sv) rumzo_macro_cosim.v > vlnggen.log 2>&1
+	test -s $(2)/rumzo_macro_cosim.so
+	cp $(2)/rumzo_macro_cosim.so $(1)
+endef
 
 $(MACRO_COSIM): benches/macro_requester.sv rtl/sequencer.sv
-	rm -rf $(BENCH_BUILD)/cosim
-	mkdir -p $(BENCH_BUILD)/cosim
-	cp benches/macro_requester.sv $(BENCH_BUILD)/cosim/rumzo_macro_cosim.v
-	cd $(BENCH_BUILD)/cosim && ngspice -b vlnggen -- -sv -Wno-fatal -Wno-lint -Wno-style \
-	    --top-module rumzo_macro_cosim $(abspath rtl/sequencer.sv) rumzo_macro_cosim.v > vlnggen.log 2>&1
-	test -s $(BENCH_BUILD)/cosim/rumzo_macro_cosim.so
-	cp $(BENCH_BUILD)/cosim/rumzo_macro_cosim.so $@
+	$(call vlnggen_bench,$@,$(BENCH_BUILD)/macro,64)
+
+$(READ_COSIM): benches/macro_requester.sv rtl/sequencer.sv
+	$(call vlnggen_bench,$@,$(BENCH_BUILD)/read,18)
