@@ -1,0 +1,49 @@
+* sense amplifier alone: decision time, kickback, offset staircase, standby leakage
+.param period=2n
+.param nstair=30
+.param vstart={vdd/6-0.032}
+.param tfire={(nstair+3)*period}
+.param tend={tfire+1u}
+
+* supplies, the amplifier on its own
+vdd vdd 0 {vdd}
+vddsa vddsa 0 {vdd}
+
+* reference tap, ladder-like: 21 Mohm of rhigh, 3 pF of cap_cmim
+xrtop1 vdd rt1 0 rhigh w=0.5u l=2960u
+xrtop2 rt1 vref 0 rhigh w=0.5u l=2960u
+xrbot vref 0 0 rhigh w=0.5u l=1184u
+xcref vref 0 cap_cmim w=45u l=45u
+
+* bitline: 15 fF of cap_cmim, set through an NMOS switch that opens before each firing
+* Firing 0 sets DOUT low, firing 1 reads a one at its slowest level (400 mV) and
+* firing 2 a stored zero (30 mV). Then a 1 mV/ns ramp gives a 2 mV staircase across the reference.
+vbl blsrc 0 pwl(0 0.03 {period-0.1n} 0.03 {period} 0.4 {2*period-0.1n} 0.4 {2*period} 0.03
++ {3*period-0.1n} 0.03 {3*period} {vstart} {tfire} {vstart+(tfire-3*period)*1e6})
+xsw blsrc pre bl 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcbl bl 0 cap_cmim w=3.16u l=3.16u
+
+* controls through kit cells
+vpre prein 0 pulse({vdd} 0 0.5n 30p 30p 1.5n {period} {nstair+3})
+xbpre pre prein vdd 0 sg13g2_buf_1
+ven enin 0 pulse(0 {vdd} 0.8n 30p 30p 1n {period} {nstair+3})
+xben en enin vdd 0 sg13g2_buf_2
+
+* amplifier, DOUT loaded by a kit cell input
+xsa bl vref en dout vddsa 0 sense_amp
+xload doutb dout vdd 0 sg13g2_inv_1
+
+.save v(vdd) v(en) v(bl) v(vref) v(dout) i(vddsa)
+.tran 0.1n {tend}
+
+.control
+run
+* the floating internal nodes settle over hundreds of ns, so leakage is taken 1 us after the last firing
+meas tran supply_a avg i(vddsa) from=0.966u to=1.066u
+let leak_na = -supply_a*1e9
+print leak_na
+set wr_singlescale
+set wr_vecnames
+wrdata sa_wave.txt v(vdd) v(en) v(bl) v(vref) v(dout)
+.endc
+.end

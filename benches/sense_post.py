@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Sense amplifier figures from a bench's waveform table (ngspice wrdata)."""
+
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def value_at(time, wave, at):
+    if at <= time[0]:
+        return wave[0]
+    for i in range(1, len(time)):
+        if time[i] >= at:
+            span = time[i] - time[i - 1]
+            if span <= 0:
+                return wave[i]
+            share = (at - time[i - 1]) / span
+            return wave[i - 1] + share * (wave[i] - wave[i - 1])
+    return wave[-1]
+
+
+def crossings(time, wave, level, rising):
+    found = []
+    for i in range(1, len(time)):
+        before, after = wave[i - 1] - level, wave[i] - level
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            share = before / (before - after)
+            found.append(time[i - 1] + share * (time[i] - time[i - 1]))
+    return found
+
+
+def firings(columns, enable, bitline, reference, output):
+    """One record per enable pulse: inputs at its rising edge, decision, delay and kickback."""
+    for name in (enable, bitline, reference, output, "time", "v(vdd)"):
+        if name not in columns:
+            raise MeasureError(f"no column {name}")
+    time = columns["time"]
+    half = max(columns["v(vdd)"]) / 2
+    rises = crossings(time, columns[enable], half, True)
+    falls = crossings(time, columns[enable], half, False)
+    records = []
+    for rise in rises:
+        fall = next((t for t in falls if t > rise), None)
+        if fall is None:
+            break
+        bl = value_at(time, columns[bitline], rise)
+        ref = value_at(time, columns[reference], rise)
+        before = value_at(time, columns[output], rise) > half
+        after = value_at(time, columns[output], fall) > half
+        edges = [t for t in crossings(time, columns[output], half, after) if rise < t <= fall]
+        delay = edges[0] - rise if before != after and edges else None
+        window = [v for t, v in zip(time, columns[bitline]) if rise <= t <= fall]
+        kick = max((abs(v - bl) for v in window), default=0.0)
+        records.append({"bl": bl, "ref": ref, "one": after, "delay": delay, "kick": kick})
+    return records
+
+
+def staircase_offset(records):
+    """Input (BL - VREF) at which the decision turns from zero to one, from a rising staircase."""
+    if len(records) < 3:
+        raise MeasureError("staircase has fewer than 3 firings")
+    inputs = [r["bl"] - r["ref"] for r in records]
+    if any(b <= a for a, b in zip(inputs, inputs[1:])):
+        raise MeasureError("staircase does not rise")
+    decisions = [r["one"] for r in records]
+    turns = [i for i in range(1, len(decisions)) if decisions[i] != decisions[i - 1]]
+    if not turns:
+        raise MeasureError("offset outside the staircase")
+    if len(turns) > 1 or decisions[0]:
+        raise MeasureError("decisions along the staircase are not monotonic")
+    i = turns[0]
+    return (inputs[i - 1] + inputs[i]) / 2
+
+
+def block_figures(records):
+    """sa_block: firing 0 clears DOUT, firing 1 reads a one, firing 2 a zero, the rest are the staircase."""
+    if len(records) < 6:
+        raise MeasureError(f"{len(records)} firings, expected at least 6")
+    one, zero = records[1], records[2]
+    if not one["one"] or zero["one"]:
+        raise MeasureError("wrong decision on the one or zero firing")
+    if one["delay"] is None or zero["delay"] is None:
+        raise MeasureError("DOUT did not move on the one or zero firing")
+    return {
+        "delay_one_ps": one["delay"] * 1e12,
+        "delay_zero_ps": zero["delay"] * 1e12,
+        "kick_one_mv": one["kick"] * 1e3,
+        "kick_zero_mv": zero["kick"] * 1e3,
+        "offset_mv": staircase_offset(records[3:]) * 1e3,
+    }
+
+
+def margin_figures(one_records, zero_records):
+    """sense: firing 0 is the worst-data read on both bitlines, the rest are the staircases."""
+    if len(one_records) != len(zero_records) or len(one_records) < 4:
+        raise MeasureError("the two amplifiers saw different or too few firings")
+    one, zero = one_records[0], zero_records[0]
+    offset_one = staircase_offset(one_records[1:])
+    offset_zero = staircase_offset(zero_records[1:])
+    gap_one = one["bl"] - one["ref"]
+    gap_zero = zero["ref"] - zero["bl"]
+    offset = offset_one if abs(offset_one) >= abs(offset_zero) else offset_zero
+    return {
+        "margin_mv": min(gap_one - abs(offset_one), gap_zero - abs(offset_zero)) * 1e3,
+        "bl_one_mv": one["bl"] * 1e3,
+        "bl_zero_mv": zero["bl"] * 1e3,
+        "vref_mv": one["ref"] * 1e3,
+        "offset_mv": offset * 1e3,
+        "offset_one_mv": offset_one * 1e3,
+        "offset_zero_mv": offset_zero * 1e3,
+        "read_errors": int(not one["one"]) + int(zero["one"]),
+    }
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0] not in ("block", "sense"):
+        print("usage: sense_post.py block|sense WAVEFILE", file=sys.stderr)
+        return 2
+    mode, path = argv
+    try:
+        columns = read_table(path)
+        if mode == "block":
+            records = firings(columns, "v(en)", "v(bl)", "v(vref)", "v(dout)")
+            figures = block_figures(records)
+        else:
+            one = firings(columns, "v(en)", "v(bla)", "v(vref)", "v(douta)")
+            zero = firings(columns, "v(en)", "v(blb)", "v(vref)", "v(doutb)")
+            figures = margin_figures(one, zero)
+    except (OSError, MeasureError) as error:
+        print(f"sense_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
