@@ -1,7 +1,7 @@
 * sense amplifier alone: decision time, kickback, offset staircase, standby leakage
 .param period=2n
-.param nstair=30
-.param vstart={vdd/6-0.032}
+.param nstair=40
+.param vstart={vdd/6-0.027}
 .param tfire={(nstair+3)*period}
 .param tend={tfire+1u}
 
@@ -39,7 +39,7 @@ xload doutb dout vdd 0 sg13g2_inv_1
 .control
 run
 * the floating internal nodes settle over hundreds of ns, so leakage is taken 1 us after the last firing
-meas tran supply_a avg i(vddsa) from=0.966u to=1.066u
+meas tran supply_a avg i(vddsa) from=0.986u to=1.086u
 let leak_na = -supply_a*1e9
 print leak_na
 set wr_singlescale

@@ -24,30 +24,32 @@ xpsb SMPB SMP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 xnsb SMPB SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsd BL SMPB BL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* 4.9 fF per input holds the sampled level and halves the tail's common-mode kick on G1, G2
-xcg1 G1 VSS cap_cmim w=1.8u l=1.8u
-xcg2 G2 VSS cap_cmim w=1.8u l=1.8u
+* 9.4 fF per input holds the sampled level and halves the tail's common-mode kick on G1, G2
+xcg1 G1 VSS cap_cmim w=2.5u l=2.5u
+xcg2 G2 VSS cap_cmim w=2.5u l=2.5u
 
 * first stage: integrates onto D1, D2 from ground
-* tail: twice the input width, so TAIL stays near VDD while both inputs conduct
+* tail: as wide as one input, so it limits the current and the inputs run at a low overdrive
 xtail TAIL ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* inputs: 0.3 um2 gives about 4 mV of threshold sigma each
-xin1 D1 G1 TAIL VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xin2 D2 G2 TAIL VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* inputs: 0.6 um2 gives 2.8 mV of threshold sigma each
+xin1 D1 G1 TAIL VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xin2 D2 G2 TAIL VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr1 D1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr2 D2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * second stage: D1, D2 release OUTP, OUTN, which rest at VDD through the same devices
-xm1 OUTP D1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2 OUTN D2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Wide, so the input's share of the current they hand over outweighs the latch mismatch.
+xm1 OUTP D1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2 OUTN D2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * latch
-* Lengths of 0.2 and 0.3 um lower both thresholds enough (0.53 and 0.45 V at ss, -20 C)
+* Lengths of 0.2 and 0.6 um lower both thresholds enough (0.53 and 0.45 V at ss, -20 C)
 * to regenerate from mid-supply at 1.08 V, where minimum-length devices stall.
+* The NMOS pair sets the offset most after the inputs, so it gets 1.2 um2 each.
 xlp1 OUTP OUTN VDD VDD sg13_lv_pmos w=0.8u l=0.2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xlp2 OUTN OUTP VDD VDD sg13_lv_pmos w=0.8u l=0.2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xln1 OUTP OUTN T2 VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xln2 OUTN OUTP T2 VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xln1 OUTP OUTN T2 VSS sg13_lv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xln2 OUTN OUTP T2 VSS sg13_lv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xt2 T2 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output buffers: identical loads on OUTP and OUTN whatever DOUT holds, to avoid hysteresis
