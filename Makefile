@@ -1,10 +1,27 @@
 # Rumzo build and test entry points
 
-.PHONY: all sim test netlists
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test signoff unit netlists
 
 all: cosim requester cells
 
 include mk/*.mk
+
+# the macro at typical: checkerboard and inverse, printed with its figures
+sim: all
+	signoff sim signoff/rumzo.toml macro --corner tt
+
+# what CI runs
+test: all
+	$(MAKE) unit
+	$(MAKE) signoff
+
+signoff: all
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+unit:
+	tclsh tests/run.tcl
 
 netlists:
 	tclsh scripts/netlists.tcl

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and the
+locked limits, and a second reading of the plan added five cases (S1 to S5). Each finding
+below gives the failing case, its severity, what was done, and the test or run that covers
+it. "Pending" means the covering bench is not built yet and the item is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Stored zeros of unaccessed rows drift up under back-to-back traffic while ACC grounds
+       their word-lines.
+     - serious
+     - ACC grounds unselected word-lines only while a bitline floats or is driven (WL and SNS
+       of a read, WL and HOLD of a write). The sequencer adds rest cycles so that ACC is low
+       at least 3/7 of the time for every pin code.
+     - hold_traffic row (hold bench, 30 samples a corner); sequencer bench checks the idle
+       share for all 512 codes. hold_burst is pending.
+   * - R2
+     - The idle buffer cannot return the word-line charge of back-to-back accesses.
+     - serious
+     - Class-AB idle buffer, 10 pF of cap_cmim on VIDLE, KEEP held for a six-cycle tail.
+     - idle_buffer_stability and idle_buffer_startup rows (idlebuf bench); idle_sag row
+       (macro bench).
+   * - R3
+     - Clocked input registers alone exceed the 3 pJ energy row.
+     - serious
+     - No input registers; six flops behind sg13g2_lgcp_1.
+     - sequencer bench (flop count from synthesis); energy row.
+   * - R4
+     - The sequencer misses 1 GHz at the slow library corner.
+     - serious
+     - Phase-end flags one cycle early, static pins as false paths.
+     - seqflow slack rows.
+   * - R5
+     - The ladder draws more than 100 nA at ff, bcs, 85 C.
+     - serious
+     - 23 Mohm of rhigh at tt.
+     - ladder_current row at every corner.
+   * - R6
+     - Standby and the hold ratio cannot both be met with a minimum single load PMOS.
+     - serious
+     - M2 is a stack of two PMOS, and M1 is 0.2 um long, whose leakage per width is four
+       times that of 0.13 um, so the idle level stays low. See the hold section of the
+       datasheet for the measured currents.
+     - hold_zero, hold_ratio rows; standby row on the same cell and trim.
+   * - R7
+     - KEEP stays high when the clock stops inside its tail.
+     - serious
+     - Standby is entered with the clock running 8 cycles after READY, or with RST_N low,
+       which clears KEEP.
+     - sequencer bench assertion; standby row.
+   * - R8
+     - Zero-length phase codes break the cell.
+     - moderate
+     - Each phase lasts its code plus one cycle; a write's WL phase lasts at least two.
+     - sequencer bench over all 512 codes.
+   * - R9
+     - Write bitlines rise while unselected word-lines sit at the idle level.
+     - moderate
+     - Write bitlines are driven only under ACC.
+     - sequencer bench; hold_burst pending.
+   * - R10
+     - Sign-off does not fit in 30 minutes.
+     - moderate
+     - The macro benches clock the sequencer from an XSPICE oscillator, so the 1 GHz clock
+       adds no analog breakpoints, and ngspice keeps its normal truncation tolerance with
+       d_cosim (xtrtol=7). The measured times are in the README.
+     - CI wall time in the README.
+   * - S1
+     - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
+       rarely contain a 1.6% cell.
+     - serious
+     - Each hold sample measures 16 M1 and M2 pairs with ST forced to 150 mV and reports the
+       worst ratio, and the row takes mean - 3 sigma of its log.
+     - hold_ratio and hold_traffic rows at every corner.
+   * - S2
+     - Leakage of the 16 word-line drivers pulls the unbuffered idle level away in standby.
+     - serious
+     - The 16 pull-ups and ground switches share one header and one footer that are off at
+       rest, which brought the standby VIDLE error at ff from about 95 mV to about 6 mV in
+       the hold bench.
+     - hold bench (all 16 drivers on the ladder, buffer off); a standby VIDLE error row is
+       pending.
+   * - S3
+     - A write has no hold time between word-line fall and bitline discharge.
+     - serious
+     - A HOLD cycle follows the write's WL phase: WL_EN falls while WR_EN still drives the
+       bitlines.
+     - sequencer bench; function_tt on the macro.
+   * - S4
+     - The longest phase setting is not the worst case for zeros under traffic.
+     - serious
+     - Rest cycles keep the idle share at 3/7 or more for every code.
+     - sequencer bench over all 512 codes; hold_burst at codes 0, 0, 7, 3 pending.
+   * - S5
+     - READY accepts accesses long before VIDLE and VREF exist after power-up.
+     - serious
+     - Not yet: a minimum time from valid VDD to the first request is to be stated in the
+       datasheet and shown by a supply-ramp run.
+     - pending (power_up).
