@@ -43,12 +43,14 @@ module rumzo_sequencer (
     .idle_load, .idle_last
   );
 
-  // Next state
-  logic in_idle, in_setup, in_word, in_sense, zero, take;
+  // Next state. Each flop holds or steps unless the flag marks the last
+  // cycle of a group, and only then looks at the group, so the flag, which
+  // is a flop, selects last.
+  logic in_idle, in_setup, in_word, in_sense, zero;
   logic [2:0] step;
   logic [1:0] next_group;
-  logic next_last;
-  logic [2:0] next_count;
+  logic next_last, end_last;
+  logic [2:0] next_count, end_count;
 
   assign in_idle = (group == IDLE);
   assign in_setup = (group == SETUP);
@@ -56,46 +58,34 @@ module rumzo_sequencer (
   assign in_sense = (group == SENSE);
   assign zero = (count == 3'd0);
   assign step = {count[1], count[0], count[2] ~^ count[1]};
-  assign take = last && req;
 
-  // Gray steps: IDLE to SETUP on a request, then on each last cycle
-  assign next_group[1] = last ? group[0] : group[1];
-  assign next_group[0] = (!group[1] && group[0]) || (group[0] && !last)
-      || (in_idle && take);
-
-  // The flag and count of each group, chosen by the group last
-  logic idle_flag, setup_flag, word_flag, sense_flag;
-  logic [2:0] idle_next, setup_next, word_next, sense_next;
-
-  assign idle_flag = last ? !req : zero;
-  assign setup_flag = last ? word_last : zero;
-  assign word_flag = last ? sense_last : zero;
-  assign sense_flag = last ? idle_last : zero;
-  assign idle_next = take ? setup_load : step;
-  assign setup_next = last ? word_load : step;
-  assign word_next = last ? sense_load : step;
-  assign sense_next = last ? idle_load : step;
-
+  // Flag and count after the last cycle of each group
   always_comb begin
     case (group)
       IDLE: begin
-        next_last = idle_flag;
-        next_count = idle_next;
+        end_last = !req;
+        end_count = req ? setup_load : step;
       end
       SETUP: begin
-        next_last = setup_flag;
-        next_count = setup_next;
+        end_last = word_last;
+        end_count = word_load;
       end
       WORD: begin
-        next_last = word_flag;
-        next_count = word_next;
+        end_last = sense_last;
+        end_count = sense_load;
       end
       default: begin
-        next_last = sense_flag;
-        next_count = sense_next;
+        end_last = idle_last;
+        end_count = idle_load;
       end
     endcase
   end
+
+  // Gray steps: IDLE to SETUP on a request, then on each last cycle
+  assign next_group[1] = last ? group[0] : group[1];
+  assign next_group[0] = last ? (!group[1] && (group[0] || req)) : group[0];
+  assign next_last = last ? end_last : zero;
+  assign next_count = last ? end_count : step;
 
   // Clock gate
   logic clock_enable, gated_clk;
@@ -224,7 +214,7 @@ module rumzo_sequencer_loads (
 );
 
   logic [2:0] read_word, read_sense, read_idle;
-  logic [2:0] write_word, write_sense, write_idle, write_setup;
+  logic [2:0] write_word, write_sense, write_idle;
   logic read_word_last, read_sense_last, read_idle_last;
   logic write_word_last, write_sense_last, write_idle_last;
 
@@ -237,7 +227,7 @@ module rumzo_sequencer_loads (
 
   rumzo_sequencer_lengths write_lengths (
     .we(1'b1), .t_dis, .t_cut, .t_wl, .t_sns,
-    .setup_load(write_setup), .word_load(write_word), .word_last(write_word_last),
+    .setup_load(), .word_load(write_word), .word_last(write_word_last),
     .sense_load(write_sense), .sense_last(write_sense_last),
     .idle_load(write_idle), .idle_last(write_idle_last)
   );
