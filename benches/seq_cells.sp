@@ -43,7 +43,8 @@ meas tran supply find v(vdd_seq) at=5n
 let half = 0.5*supply
 
 * The read is taken at the CLK edge of 5.5 ns and KEEP falls six cycles after READY
-meas tran ready_rise when v(ready)=$&half rise=1 td=6n
+* READY can glitch on the step into REST, so its last rise is taken
+meas tran ready_rise when v(ready)=$&half rise=last
 meas tran keep_fall when v(keep)=$&half fall=1 td=6n
 meas tran sa_en_rise when v(sa_en)=$&half rise=1 td=3n
 meas tran access_charge integ i(vseq) from=5n to=21n
