@@ -1,0 +1,49 @@
+#!/usr/bin/env tclsh
+# The macro deck with the column schematic included ahead of the configured netlist, so that
+# ngspice keeps the schematic column when a drawn one is extracted. Run by signoff per corner.
+
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+
+set in [open benches/macro.sp]
+set lines [split [read $in] "\n"]
+close $in
+
+# the deck's title and its own includes are replaced
+set body {}
+foreach line [lrange $lines 1 end] {
+    if {[regexp {^\.include } $line]} continue
+    lappend body [string map [list {$ROOT} $root] $line]
+}
+
+set deck [file join $dir macro_schematic.sp]
+set out [open $deck w]
+puts $out "* Rumzo macro, column schematic forced"
+puts $out ".include $env(SIGNOFF_HEADER)"
+puts $out ".include $root/ip/column.sp"
+puts $out ".include $env(SIGNOFF_NETLIST)"
+puts $out ".include $root/ip/rumzo.sp"
+puts $out [join $body "\n"]
+puts $out ".end"
+close $out
+
+set log [file join $dir macro_schematic.log]
+set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+set in [open $log]
+set text [read $in]
+close $in
+
+# a crash, an error line or a missing figure fails the bench
+set bad [regexp -line -nocase {^\s*(error|fatal)\b|aborted|timestep too small} $text]
+if {![regexp -line {^bit_errors\s*=\s*(\S+)} $text -> errors]} {
+    set bad 1
+}
+if {$status || $bad} {
+    puts stderr "macro_schematic: ngspice failed, see $log"
+    exit 1
+}
+foreach name {bit_errors idle_sag_mv vidle_low_mv end_ns} {
+    if {[regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
+        puts "$name = $value"
+    }
+}

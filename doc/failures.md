@@ -1,0 +1,75 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures are from the schematic unless
+said otherwise.
+
+## Cell and word-line drivers
+
+**M2's off-current and the idle level.** A single 0.15/0.13 um load PMOS leaks 2.0 pA at tt,
+27 C and 136 pA at sf, 1.08 V, 85 C (leak bench, ST at 150 mV). A stack of two leaks 0.65 pA
+and 48 pA. A single 0.5 um long PMOS leaked 0.88 pA and 40 pA, less than the short one, which
+is the opposite of what the plan expected of this kit, but the stack is lower still and keeps
+the cell short. M2 is therefore the stack. An M1 of 0.15/0.13 um sank only 240 pA at a 0.15 V
+idle level at sf, 85 C, a median ratio of 5 against the stack, which mismatch would take below
+1. At 0.2 um length M1 leaks about four times more per width at every gate voltage, so the same
+ratio comes at a lower idle level and the standby cost of a stored one moves with it. The idle
+level is 0.155 of VDD at the default trim code (186 mV at tt, 168 mV at sf). The hold bench
+gives a median worst-of-16 ratio of 11 (log 1.05) at sf with 0.125 decade sigma.
+
+**Word-line driver leakage lifted VIDLE in standby.** With sixteen 0.8 um pull-ups to VDD, VIDLE
+at ff, 85 C rose from 220 mV to 316 mV in the hold bench, because their off-current flows
+through the idle switches into a tap of about 3 Mohm. Fix: the pull-ups and the ground
+switches now hang on a shared header and footer (wl_rails) that are off at rest. VIDLE at ff
+is now 5.7 mV above the ladder's unloaded level.
+
+**Per-row timing logic made the macro slow to simulate.** Each of the 16 word-line drivers had
+its own ACC delay chain and break-before-make gates, 20 devices each. They are now shared in
+wl_rails, which drives ACT, ACTB and IDLEG to all rows.
+
+## Sequencer
+
+**Timing at the slow library corner.** Choosing the static phase lengths takes two gate levels,
+and combining them with the last-cycle flag adds a third. The first cut had 8 levels and
+-0.81 ns of slack; the flag now selects the next state and the length logic is its own
+module, which gives -0.48 ns. Still open.
+
+**Sequencer energy.** A flop with steady D costs about 20 fJ a cycle and the clock gate 14 to
+28 fJ, and the logic adds about 250 fJ a cycle, so one isolated read costs 5.9 pJ in the
+seq_cells run against the plan's 1.2 pJ line. Still open, and it takes the energy row with it.
+
+**Floating phase pins in the first cell netlist.** The converter renamed `t_dis[0]` to
+`t_dis_0`, so the pins were left open. Bus bits now map to `t_dis0`.
+
+## Ladder and idle buffer
+
+**Ladder current at ff.** Long-channel NMOS in the buffer leaked about 10 nA/um at ff, 85 C with
+VDD across them, and the ladder drew 103 nA. Short-channel series switches and a shared source
+switch brought it to 91.5 nA.
+
+**Trim decoder leakage.** Kit-cell gates leaked 13 nA at ff. They were replaced by two own
+low-leakage inverters and an NMOS tree.
+
+**Second pole of the buffer.** An rhigh gain resistor at the high-impedance node put a pole at
+12 MHz through its distributed capacitance. It was removed.
+
+**Buffer start-up.** The output stage came up before its bias had settled and VIDLE dipped
+5.5 mV or rose 44 mV. A separate sink bias and a delayed output enable fixed it.
+
+**Standby operating point at ss, -20 C.** The operating point failed silently and the
+transient started from an unsettled ladder (TRIM 00 read 15.6 mV instead of 135 mV).
+`.option rshunt=1e14` lets it converge, at microvolts of error.
+
+## Benches and tools
+
+**Two d_cosim instances crash ngspice.** A Verilator sequencer and an Icarus requester in one
+run segfault. The macro benches build the sequencer and the bench requester into one library.
+
+**Wide d_cosim vectors.** vlnggen's shim shifts an int, so bits above 31 of a port are lost.
+The macro library keeps both vectors under 32 bits; a checkerboard needs only two DIN lines.
+
+**Simulation time of the macro.** With an analog 1 GHz clock and XSPICE's default of trtol=1,
+the macro took about 4 CPU seconds per simulated ns. The clock now comes from an XSPICE
+oscillator, which adds no analog breakpoints, and `xtrtol=7` restores the usual truncation
+tolerance.
+
+**`>` in ngspice `let`.** It is taken as a redirection; the decks use `gt` and `lt`.
