@@ -17,7 +17,8 @@ xcref vref 0 cap_cmim w=45u l=45u
 
 * bitline: 15 fF of cap_cmim, set through an NMOS switch that opens before each firing
 * Firing 0 sets DOUT low, firing 1 reads a one at its slowest level (400 mV) and
-* firing 2 a stored zero (30 mV). Then a 1 mV/ns ramp gives a 2 mV staircase across the reference.
+* firing 2 a stored zero (30 mV). Then a 1 mV/ns ramp gives a 2 mV staircase across the reference,
+* whose first firing only settles the bitline and is not used.
 vbl blsrc 0 pwl(0 0.03 {period-0.1n} 0.03 {period} 0.4 {2*period-0.1n} 0.4 {2*period} 0.03
 + {3*period-0.1n} 0.03 {3*period} {vstart} {tfire} {vstart+(tfire-3*period)*1e6})
 xsw blsrc pre bl 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

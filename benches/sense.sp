@@ -1,8 +1,8 @@
 * sense margin: worst-data reads on two bitlines, then each amplifier's offset
 .param period=2n
-.param nstair=30
+.param nstair=35
 .param tread=7.1n
-.param vstart={vdd/6-0.022}
+.param vstart={vdd/6-0.010}
 .param tend={tread+nstair*period+1n}
 
 vdd vdd 0 {vdd}
@@ -82,7 +82,8 @@ xda bla dis 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 xdb blb dis 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * offset staircase: after the read both bitlines follow a 1 mV/ns ramp through NMOS
-* switches that open 0.3 ns before each firing, so the amplifier sees a floating bitline
+* switches that open 0.3 ns before each firing, so the amplifier sees a floating bitline.
+* The first firing only brings the bitlines down from their read levels and is not used.
 vstair stairsrc 0 pwl(0 {vstart} {tread} {vstart} {tend} {vstart+(tend-tread)*1e6})
 vset setin 0 pulse(0 {vdd} {tread} 30p 30p 0.6n {period} {nstair})
 xset set setin vdd 0 sg13g2_buf_1

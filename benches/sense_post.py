@@ -94,9 +94,10 @@ def staircase_offset(records):
 
 
 def block_figures(records):
-    """sa_block: firing 0 clears DOUT, firing 1 reads a one, firing 2 a zero, the rest are the staircase."""
-    if len(records) < 6:
-        raise MeasureError(f"{len(records)} firings, expected at least 6")
+    """sa_block: firing 0 clears DOUT, firing 1 reads a one, firing 2 a zero, firing 3 brings
+    the bitline onto the staircase, and the rest are the staircase."""
+    if len(records) < 7:
+        raise MeasureError(f"{len(records)} firings, expected at least 7")
     one, zero = records[1], records[2]
     if not one["one"] or zero["one"]:
         raise MeasureError("wrong decision on the one or zero firing")
@@ -107,17 +108,18 @@ def block_figures(records):
         "delay_zero_ps": zero["delay"] * 1e12,
         "kick_one_mv": one["kick"] * 1e3,
         "kick_zero_mv": zero["kick"] * 1e3,
-        "offset_mv": staircase_offset(records[3:]) * 1e3,
+        "offset_mv": staircase_offset(records[4:]) * 1e3,
     }
 
 
 def margin_figures(one_records, zero_records):
-    """sense: firing 0 is the worst-data read on both bitlines, the rest are the staircases."""
-    if len(one_records) != len(zero_records) or len(one_records) < 4:
+    """sense: firing 0 is the worst-data read on both bitlines, firing 1 brings them onto the
+    staircase, and the rest are the staircases."""
+    if len(one_records) != len(zero_records) or len(one_records) < 5:
         raise MeasureError("the two amplifiers saw different or too few firings")
     one, zero = one_records[0], zero_records[0]
-    offset_one = staircase_offset(one_records[1:])
-    offset_zero = staircase_offset(zero_records[1:])
+    offset_one = staircase_offset(one_records[2:])
+    offset_zero = staircase_offset(zero_records[2:])
     gap_one = one["bl"] - one["ref"]
     gap_zero = zero["ref"] - zero["bl"]
     offset = offset_one if abs(offset_one) >= abs(offset_zero) else offset_zero

@@ -113,7 +113,7 @@ class Firing(unittest.TestCase):
         self.assertAlmostEqual(fired[0]["bl"], 0.4, delta=1e-6)
 
     def test_block_figures(self):
-        levels = [-0.17, 0.2, -0.17] + [-0.02 + 0.002 * k for k in range(20)]
+        levels = [-0.17, 0.2, -0.17, 0.1] + [-0.02 + 0.002 * k for k in range(20)]
         figures = sense_post.block_figures(records(bench(levels, 0.003, delay=250e-12, kick=0.005)))
         self.assertAlmostEqual(figures["delay_zero_ps"], 260, delta=6)
         self.assertAlmostEqual(figures["kick_one_mv"], 5, delta=0.1)
@@ -122,7 +122,7 @@ class Firing(unittest.TestCase):
 
 class Margin(unittest.TestCase):
     def fired(self, read, threshold):
-        return records(bench([read] + [-0.02 + 0.002 * k for k in range(20)], threshold))
+        return records(bench([read, 0.1] + [-0.02 + 0.002 * k for k in range(20)], threshold))
 
     def test_worse_gap_sets_the_margin_in_both_orders(self):
         figures = sense_post.margin_figures(self.fired(0.3, 0.004), self.fired(-0.1, -0.008))
@@ -163,7 +163,7 @@ class Inputs(unittest.TestCase):
             os.unlink(path)
 
     def test_good_file_prints_figures(self):
-        levels = [-0.17, 0.2, -0.17] + [-0.02 + 0.002 * k for k in range(20)]
+        levels = [-0.17, 0.2, -0.17, 0.1] + [-0.02 + 0.002 * k for k in range(20)]
         path = table(bench(levels, 0.003))
         try:
             result = self.run_post(path)
