@@ -18,8 +18,9 @@ module rumzo_power_requester #(
 
   typedef enum logic [1:0] {Start, Issued, Busy, Finished} state_t;
 
-  // standby: one read; energy: a warm-up read, then three writes of one set bit
-  // each, every write followed by a read of a stored row and a read of the written one
+  // standby: one read. energy: a warm-up read, then three writes of one set bit each,
+  // every write followed by two reads of stored rows, so 94% of the written bits and
+  // 75% of the read bits are zeros.
   localparam int Accesses = (Script == 0) ? 1 : 10;
 
   function automatic logic [15:0] stored(input logic [3:0] row);
@@ -34,13 +35,13 @@ module rumzo_power_requester #(
       4'd0: return {1'b0, 4'd0, 16'h0000};
       4'd1: return {1'b1, 4'd1, 16'h0010};
       4'd2: return {1'b0, 4'd2, 16'h0000};
-      4'd3: return {1'b0, 4'd1, 16'h0000};
+      4'd3: return {1'b0, 4'd4, 16'h0000};
       4'd4: return {1'b1, 4'd3, 16'h0100};
-      4'd5: return {1'b0, 4'd4, 16'h0000};
-      4'd6: return {1'b0, 4'd3, 16'h0000};
+      4'd5: return {1'b0, 4'd6, 16'h0000};
+      4'd6: return {1'b0, 4'd8, 16'h0000};
       4'd7: return {1'b1, 4'd5, 16'h2000};
-      4'd8: return {1'b0, 4'd6, 16'h0000};
-      default: return {1'b0, 4'd5, 16'h0000};
+      4'd8: return {1'b0, 4'd10, 16'h0000};
+      default: return {1'b0, 4'd12, 16'h0000};
     endcase
   endfunction
 

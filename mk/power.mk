@@ -10,7 +10,9 @@ power: $(STANDBY_COSIM) $(ENERGY_COSIM) $(POWER_PATTERN)
 
 all: power
 
-# top module, folder; vlnggen names the library after its first .v file
+# top module, folder; vlnggen names the library after its first .v file.
+# The library is moved into place, so that a run still holding the old one
+# keeps its own copy instead of crashing when the file is rewritten.
 define vlnggen_power
 	rm -rf $(2)
 	mkdir -p $(2)
@@ -18,7 +20,8 @@ define vlnggen_power
 	cd $(2) && ngspice -b vlnggen -- -sv -Wno-fatal -Wno-lint -Wno-style \
 	    --top-module $(1) $(abspath rtl/sequencer.sv) $(1).v > vlnggen.log 2>&1
 	test -s $(2)/$(1).so
-	cp $(2)/$(1).so $(POWER_BUILD)/$(1).so
+	cp $(2)/$(1).so $(POWER_BUILD)/$(1).so.new
+	mv $(POWER_BUILD)/$(1).so.new $(POWER_BUILD)/$(1).so
 endef
 
 $(STANDBY_COSIM): benches/power_requester.sv rtl/sequencer.sv
