@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reading it against the specification and the
 locked limits, and a second reading of the plan added five cases (S1 to S5). Each finding
 below gives the failing case, its severity, what was done, and the test or run that covers
-it. "Pending" means the covering bench is not built yet and the item is listed in
-signoff/pending.
+it. "Pending" means the covering bench is not built yet and the item is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +107,8 @@ signoff/pending.
      - Not yet: a minimum time from valid VDD to the first request is to be stated in the
        datasheet and shown by a supply-ramp run.
      - pending (power_up).
+
+The sense amplifier was changed from the planned StrongARM to a two-tail latch with sampled
+inputs after the StrongARM kicked the floating bitline by over 100 mV and stalled at ss,
+-20 C (see Design failures, Sense amplifier). That change of the architecture has not had its own review yet
+and is on the pending list.

@@ -59,6 +59,37 @@ low-leakage inverters and an NMOS tree.
 transient started from an unsettled ladder (TRIM 00 read 15.6 mV instead of 135 mV).
 `.option rshunt=1e14` lets it converge, at microvolts of error.
 
+## Sense amplifier
+
+**StrongARM on the floating bitline.** A mirrored StrongARM with its inputs straight on BL
+kicked the bitline by 100 to 140 mV, because the tail node jumps from about 0.4 V to 1.2 V
+through the input gate capacitance, and decisions flipped. The inputs are now sampled onto
+9.4 fF of cap_cmim by minimum NMOS switches that open ahead of the tail, and a shorted twin
+cancels the switch's charge on BL. Kickback is 6 to 10 mV at tt and 16.4 mV at ff, which is
+still over the 15 mV target there.
+
+**StrongARM stalled at ss, -20 C.** Its three-high stack needs about 1.1 V of thresholds at a
+1.08 V supply, and decisions took 620 to 840 ps. The latch is now a two-tail design (an
+integrating PMOS-input stage and a separate latch stage with 0.2 and 0.6 um devices), which
+decides in 486 ps there. This departs from the StrongARM that the specification names and is
+listed as open.
+
+**Cancelling the switch charge with the wrong device.** A PMOS on the gates driven from the
+enable overshot BL by -100 mV, and an inverted-gate PMOS doubled the kick, because coupling
+onto a floating node follows the other plate. Both were replaced by the shorted NMOS twin.
+
+**Hysteresis along the offset staircase.** Latch loads that depended on the stored state made
+decisions alternate. Identical buffers on both latch outputs now sit ahead of the set-reset
+latch.
+
+**Offset sigma above 15 mV.** The latch NMOS moved the offset 2.2 mV per mV of its own
+threshold shift. Wider hand-over PMOS (0.5 to 2 um) and latch NMOS (1/0.3 to 2/0.6 um) give
+8.3 mV of sigma at tt.
+
+**Unsettled first staircase step and a failed operating point in the sense bench.** The first
+firing after the read is now a settling firing that is not used, and the BL switch is closed
+at t = 0 so that VREF starts at its level.
+
 ## Benches and tools
 
 **Two d_cosim instances crash ngspice.** A Verilator sequencer and an Icarus requester in one
