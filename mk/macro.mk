@@ -8,7 +8,8 @@ READ_COSIM := $(BENCH_BUILD)/rumzo_read_cosim.so
 .PHONY: requester
 requester: $(MACRO_COSIM) $(READ_COSIM)
 
-# name, folder, accesses
+# name, folder, accesses. The library is moved into place, so that a run still holding
+# the old one keeps it instead of crashing when the file is rewritten.
 define vlnggen_bench
 	rm -rf $(2)
 	mkdir -p $(2)
@@ -16,7 +17,8 @@ define vlnggen_bench
 	cd $(2) && ngspice -b vlnggen -- -sv -Wno-fatal -Wno-lint -Wno-style -GAccesses=$(3) \
 	    --top-module rumzo_macro_cosim $(abspath rtl/sequencer.sv) rumzo_macro_cosim.v > vlnggen.log 2>&1
 	test -s $(2)/rumzo_macro_cosim.so
-	cp $(2)/rumzo_macro_cosim.so $(1)
+	cp $(2)/rumzo_macro_cosim.so $(1).new
+	mv $(1).new $(1)
 endef
 
 $(MACRO_COSIM): benches/macro_requester.sv rtl/sequencer.sv

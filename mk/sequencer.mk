@@ -21,7 +21,8 @@ $(SEQ_COSIM): $(SEQ_RTL)
 	    --top-module rumzo_sequencer_cosim $(abspath rtl/sequencer.sv) \
 	    rumzo_sequencer_cosim.v > vlnggen.log 2>&1
 	test -s $(SEQ_BUILD)/cosim/rumzo_sequencer_cosim.so
-	cp $(SEQ_BUILD)/cosim/rumzo_sequencer_cosim.so $@
+	cp $(SEQ_BUILD)/cosim/rumzo_sequencer_cosim.so $@.new
+	mv $@.new $@
 
 $(SEQ_CELLS): rtl/sequencer.sv scripts/seq_synth.tcl
 	mkdir -p $(SEQ_BUILD)
