@@ -37,6 +37,16 @@ module, which gives -0.48 ns. Still open.
 28 fJ, and the logic adds about 250 fJ a cycle, so one isolated read costs 5.9 pJ in the
 seq_cells run against the plan's 1.2 pJ line. Still open, and it takes the energy row with it.
 
+**Energy of the whole macro.** The energy bench gives 7.51 pJ per access at tt against the
+3 pJ row: 4.57 pJ is the synthesised sequencer, about 0.49 pJ per clock cycle of an access and
+0.26 pJ per cycle of the KEEP tail, and 2.94 pJ the rest of the macro. Split by supply over
+one isolated read, the flops take 3.0 pJ, the clock gate 1.0 pJ and the logic 2.0 pJ. A trial
+that kept the synthesis hierarchy (read_slang had inlined the length logic into the
+next-state cones, which then glitched) and replaced the LFSR count by a twisted ring gave
+cycle-identical outputs and 5.35 pJ per isolated read, but worsened the slow-corner slack to
+-0.54 ns, so it was not adopted. Six flops clocked for 14 cycles cost about 1.7 pJ on their
+own, so the 1.2 pJ line needs fewer clocked flop cycles, not only less logic.
+
 **Floating phase pins in the first cell netlist.** The converter renamed `t_dis[0]` to
 `t_dis_0`, so the pins were left open. Bus bits now map to `t_dis0`.
 
@@ -90,7 +100,29 @@ threshold shift. Wider hand-over PMOS (0.5 to 2 um) and latch NMOS (1/0.3 to 2/0
 firing after the read is now a settling firing that is not used, and the BL switch is closed
 at t = 0 so that VREF starts at its level.
 
+## Macro at ss
+
+**Ones read as zeros at ss (open).** In the CI run of 2026-12-24 the checkerboard gave 0 wrong
+bits at tt, ff, sf and fs but 256 of 512 at ss (1.08 V, -20 C), and the read bench 16 of 32:
+every stored one read as zero. The column bench with the same cell, drivers and write driver
+writes the one at ss (ST at 1.08 V) and lifts BL to 495 mV against a 180 mV reference, and the
+sense bench finds no offset in 10 of 30 samples at ss, so the sense path at ss (the amplifier's
+decision at 1.08 V, -20 C, or SA_EN from its buffer across 16 amplifiers) is the suspect. Not
+mended yet. The read bench's cycle figure is void in that case (DOUT never toggles, so its
+last crossing lies before the clock edge), and the bench should refuse such a figure.
+
+## Standby
+
+**Standby at ff.** The standby bench gives 212 nA at tt (ladder 52 nA) but 17.5 uA at ff,
+1.32 V, 85 C, against the 2 uA stretch row. Nearly all of it is outside the ladder; the
+split between cells and periphery is not measured yet.
+
 ## Benches and tools
+
+**A d_cosim library rewritten during a run.** make copied a new library over one that a running
+ngspice had loaded, which then crashed. The Makefiles now copy to a new name and move it into
+place.
+
 
 **Two d_cosim instances crash ngspice.** A Verilator sequencer and an Icarus requester in one
 run segfault. The macro benches build the sequencer and the bench requester into one library.
