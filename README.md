@@ -36,8 +36,8 @@ Mismatch figures use 30 fixed-seed samples.
 | checkerboard (and checkerboard_schematic) | 0 bits | 0 at tt, ff, sf, fs; 256 at ss | all | macro, CI run of 2026-12-24 | missed at ss |
 | read_cycle, clock edge to latched data | 8 ns at ss | 6.47 ns at tt; void at ss (ones read as zero) | ss | read, CI run of 2026-12-24 | missed |
 | sense_margin, mean - 3 sigma | 40 mV | 197 (tt), 216 (ff), 176 (sf) mV; 10 of 30 samples unresolved at ss, 1 at fs | all | sense, on its own 16-cell bitlines, CI run of 2026-12-24 | missed at ss and fs |
-| hold_zero, mean + 3 sigma | 150 mV | 11.5 mV | sf | hold | met |
-| hold_one | every sample | every sample | sf | hold | met |
+| hold_zero, mean + 3 sigma | 150 mV | 7.9 (sf), 2.8 (ff), 1.0 (tt) mV; 320 mV at ss | all | hold, CI run of 2026-12-24 | missed at ss |
+| hold_one | every sample | every sample | all | hold, CI run of 2026-12-24 | met |
 | standby, 75% zeros, ladder included | 400 nA | 212 nA | tt | standby | met |
 | standby_hot (stretch) | 2 uA | 17.5 uA | ff | standby | missed |
 | energy per access, two reads per write | 3 pJ | 7.51 pJ (sequencer 4.57 pJ) | tt | energy | missed |
@@ -50,8 +50,8 @@ Mismatch figures use 30 fixed-seed samples.
 | sequencer_slack_slow | 0 ns | -0.48 ns | slow library | seqflow | missed |
 | sequencer_slack_fast | 0 ns | +0.18 ns | fast library | seqflow | met |
 | model_agreement | 10% | no model yet | - | - | open |
-| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 0.68 | sf | hold | met at sf |
-| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | about 0.32 | sf | hold | met at sf |
+| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 0.61 (sf), 0.92 (ss), 1.96 (ff), 2.15 (tt) | all | hold, CI run of 2026-12-24 | met |
+| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 0.25 (sf), 0.56 (ss), 1.60 (ff), 1.79 (tt) | all | hold, CI run of 2026-12-24 | missed at sf |
 | idle_sag (project) | 10 mV | 10.3 to 12.1 mV (11.2 at tt) | all | macro, CI run of 2026-12-24 | missed |
 
 The cell's load PMOS leaks 2.0 pA at tt, 27 C and 136 pA at sf, 1.08 V, 85 C as a single

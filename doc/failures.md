@@ -111,6 +111,15 @@ decision at 1.08 V, -20 C, or SA_EN from its buffer across 16 amplifiers) is the
 mended yet. The read bench's cycle figure is void in that case (DOUT never toggles, so its
 last crossing lies before the clock edge), and the bench should refuse such a figure.
 
+**A stored zero rises at ss, -20 C (open).** In the hold bench of the CI run the worst stored
+zero of 12 a sample stood at 85 mV on average after 10 ms at ss (mean + 3 sigma 320 mV), though
+the subthreshold ratio of M1's sink to M2's source is about 40 there. Gate current of M3 and M4
+into ST does not fall with temperature as the subthreshold currents do, so it is the suspect.
+Not mended yet.
+
+**Traffic ratio at sf.** With ACC low for 3/7 of the time, the worst-of-16 ratio has mean - 3
+sigma of 0.25 decades at sf against 0.30. The idle level or the idle share must rise.
+
 ## Standby
 
 **Standby at ff.** The standby bench gives 212 nA at tt (ladder 52 nA) but 17.5 uA at ff,
