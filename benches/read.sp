@@ -140,5 +140,13 @@ let latched = max(latched, t13)
 let latched = max(latched, t14)
 let latched = max(latched, t15)
 let cycle_ns = 1e9*(latched - edge)
-print bit_errors cycle_ns
+
+* a read with wrong bits leaves DOUT still, and its last crossing then says nothing of the cycle
+let valid = (bit_errors eq 0) and (cycle_ns gt 0)
+print bit_errors
+if valid
+  print cycle_ns
+else
+  echo "cycle_ns withheld: wrong bits or no DOUT edge after the clock edge"
+end
 .endc

@@ -34,13 +34,13 @@ Mismatch figures use 30 fixed-seed samples.
 |---|---|---|---|---|---|
 | function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits | tt | macro | met |
 | checkerboard (and checkerboard_schematic) | 0 bits | 0 at tt, ff, sf, fs; 256 at ss | all | macro, CI run of 2026-12-24 | missed at ss |
-| read_cycle, clock edge to latched data | 8 ns at ss | 6.47 ns at tt; void at ss (ones read as zero) | ss | read, CI run of 2026-12-24 | missed |
+| read_cycle, clock edge to latched data | 8 ns at ss | 6.47 ns at tt; at ss the ones read as zero and the figure is withheld | ss | read, CI run of 2026-12-24 | missed |
 | sense_margin, mean - 3 sigma | 40 mV | 197 (tt), 216 (ff), 176 (sf) mV; 10 of 30 samples unresolved at ss, 1 at fs | all | sense, on its own 16-cell bitlines, CI run of 2026-12-24 | missed at ss and fs |
 | hold_zero, mean + 3 sigma | 150 mV | 7.9 (sf), 2.8 (ff), 1.0 (tt) mV; 320 mV at ss | all | hold, CI run of 2026-12-24 | missed at ss |
 | hold_one | every sample | every sample | all | hold, CI run of 2026-12-24 | met |
 | standby, 75% zeros, ladder included | 400 nA | 212 nA | tt | standby | met |
 | standby_hot (stretch) | 2 uA | 17.5 uA | ff | standby | missed |
-| energy per access, two reads per write | 3 pJ | 7.51 pJ (sequencer 4.57 pJ) | tt | energy | missed |
+| energy per access, two reads per write | 3 pJ | 3.92 pJ (sequencer 2.37 pJ) | tt | energy, CI run of 2026-12-24 | missed |
 | ladder_current | 100 nA | 52.3 nA (91.5 nA at ff) | all | ladder | met |
 | idle_buffer_stability, phase margin | 60 deg | 66 to 74 deg | all | idlebuf | met |
 | idle_buffer_startup | 5 mV | 1.5 to 2.7 mV | all | idlebuf | met |
@@ -78,7 +78,13 @@ prints first.
 | sequencer | 12 s |
 | ladder, idlebuf, sa, leak | under 15 s each |
 
-CI_TIME
+The whole CI run on a clean clone of 2026-12-24 took 75.5 minutes of wall time and 512 CPU
+minutes on 8 cores, against the 30 minutes aimed at. The ten whole-macro runs (macro and
+macro_schematic at five corners, about 20 CPU minutes each) and the hold bench at ss (90 s a
+sample) take most of it. That run ended SIGNOFF FAIL, on rows that were not yet on the pending
+list (checkerboard and checkerboard_schematic at ss, sense_margin, hold_zero at ss); they are on
+it now. The read bench then reported a negative cycle at ss, where the ones read as zero; it now
+withholds the figure when any bit is wrong.
 
 ## Commands
 
