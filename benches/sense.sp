@@ -1,9 +1,4 @@
-* sense margin: worst-data reads on two bitlines, then each amplifier's offset
-.param period=2n
-.param nstair=35
-.param tread=7.1n
-.param vstart={vdd/6-0.010}
-.param tend={tread+nstair*period+1n}
+* sense margin: worst-data reads on two bitlines, then each amplifier's offset by bisection
 
 vdd vdd 0 {vdd}
 
@@ -81,17 +76,17 @@ xdis dis disin vdd 0 sg13g2_buf_1
 xda bla dis 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xdb blb dis 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* offset staircase: after the read both bitlines follow a 1 mV/ns ramp through NMOS
-* switches that open 0.3 ns before each firing, so the amplifier sees a floating bitline.
-* The first firing only brings the bitlines down from their read levels and is not used.
-vstair stairsrc 0 pwl(0 {vstart} {tread} {vstart} {tend} {vstart+(tend-tread)*1e6})
-vset setin 0 pulse(0 {vdd} {tread} 30p 30p 0.6n {period} {nstair})
+* offset search: each bitline has its own level, set through an NMOS switch that is
+* off during the read and opens 0.3 ns before each search firing
+vsearcha searcha 0 {vdd/6}
+vsearchb searchb 0 {vdd/6}
+vset setin 0 pwl(0 0 1n 0)
 xset set setin vdd 0 sg13g2_buf_1
-xsa_set stairsrc set bla 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsb_set stairsrc set blb 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsa_set searcha set bla 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsb_set searchb set blb 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* sense enable: the read at 6 ns, then one firing per staircase step
-ven enin 0 pulse(0 {vdd} 6n 30p 30p 1n {period} {nstair+1})
+* sense enable: the read at 6 ns
+ven enin 0 pulse(0 {vdd} 6n 30p 30p 1n 20n)
 xen en enin vdd 0 sg13g2_buf_2
 
 * amplifiers, DOUT loaded by kit cell inputs
@@ -100,13 +95,86 @@ xsab blb vref en doutb vdd 0 sense_amp
 xla doutab douta vdd 0 sg13g2_inv_1
 xlb doutbb doutb vdd 0 sg13g2_inv_1
 
+* DOUT low before every firing
+.ic v(xsaa.z)={vdd} v(xsaa.zb)=0 v(xsab.z)={vdd} v(xsab.zb)=0
+
 .save v(vdd) v(en) v(bla) v(blb) v(vref) v(douta) v(doutb)
-.tran 0.1n {tend}
 
 .control
-run
+* Every operating point of this deck falls back to gmin stepping, so we skip the plain
+* Newton attempt (about 100 iterations each).
+option noopiter
+
+* search state, kept in the const plot across runs
+setplot const
+let supply = 0
+let reference = 0
+let lowa = -0.064
+let higha = 0.064
+let lowb = -0.064
+let highb = 0.064
+let levela = 0
+let levelb = 0
+let runs = 0
+
+* worst-data read
+tran 0.1n 7.3n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata sense_wave.txt v(vdd) v(en) v(bla) v(blb) v(vref) v(douta) v(doutb)
+set appendwrite
+let supply = v(vdd)[0]
+let reference = v(vref)[0]
+let levela = reference
+let levelb = reference
+
+* search runs: rows idle, no discharge, switches open at the start, one firing at 0.3 ns
+alter @vrl[pwl] = [ 0 0 1n 0 ]
+alter @vwl[pwl] = [ 0 0 1n 0 ]
+alter @vdis[pwl] = [ 0 0 1n 0 ]
+alter @vset[pwl] = [ 0 $&supply 30p 0 ]
+alter @ven[pulse] = [ 0 $&supply 0.3n 30p 30p 1n 10n ]
+
+* Bisection of the input between -64 and +64 mV, one firing per run. Every run starts from
+* its own operating point, so no firing sees the level of the one before. The switch drops
+* the bitline by about 24 mV as it opens. The first run sets VREF's own level and measures
+* the drop, and each later run corrects for the drop of the run before.
+* Input and decision are read as the post script reads them, at the edges of SA_EN, because
+* DOUT can still be moving when SA_EN falls.
+* Seven runs bring both brackets to about 1.5 mV. The input at the SA_EN edge scatters by up
+* to 0.8 mV from run to run at ss, so runs are added, up to nine, while a bracket is wider
+* than 1.5 mV.
+while (runs lt 9) & ((runs lt 7) | ((higha - lowa) gt 1.5m) | ((highb - lowb) gt 1.5m))
+  alter @vsearcha[dc] = $&levela
+  alter @vsearchb[dc] = $&levelb
+  tran 0.1n 1.55n 0 0.1n
+  wrdata sense_wave.txt v(vdd) v(en) v(bla) v(blb) v(vref) v(douta) v(doutb)
+
+  let half = supply / 2
+  let rise = floor(mean((time lt 1n) * (v(en) lt half)) * length(time) + 0.5)
+  let fall = floor(mean((time lt 1n) + (time ge 1n) * (v(en) gt half)) * length(time) + 0.5)
+  let early = (half - v(en)[rise - 1]) / (v(en)[rise] - v(en)[rise - 1])
+  let late = (v(en)[fall - 1] - half) / (v(en)[fall - 1] - v(en)[fall])
+  let gapa = v(bla) - v(vref)
+  let gapb = v(blb) - v(vref)
+  let inputa = gapa[rise - 1] + early * (gapa[rise] - gapa[rise - 1])
+  let inputb = gapb[rise - 1] + early * (gapb[rise] - gapb[rise - 1])
+  let decisiona = v(douta)[fall - 1] + late * (v(douta)[fall] - v(douta)[fall - 1])
+  let decisionb = v(doutb)[fall - 1] + late * (v(doutb)[fall] - v(doutb)[fall - 1])
+
+  if decisiona gt half
+    let higha = inputa
+  else
+    let lowa = inputa
+  end
+  if decisionb gt half
+    let highb = inputb
+  else
+    let lowb = inputb
+  end
+  let levela = levela + (lowa + higha) / 2 - inputa
+  let levelb = levelb + (lowb + highb) / 2 - inputb
+  let runs = runs + 1
+end
 .endc
 .end

@@ -1,30 +1,53 @@
 #!/usr/bin/env python3
 """Sense amplifier figures from a bench's waveform table (ngspice wrdata)."""
 
+import math
 import sys
+
+# widest bracket around an offset that the sense bench accepts, V
+RESOLUTION = 0.002
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_tables(path):
+    """Every table in the file. With appendwrite, wrdata starts each run with a header line."""
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no data")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
+        lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
+    tables = []
+    names = None
+    for number, fields in lines:
+        if fields[0] == "time":
+            names = fields
+            tables.append({name: [] for name in names})
+            continue
+        if names is None:
+            raise MeasureError(f"{path}:{number}: data ahead of the header")
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
         try:
             values = [float(field) for field in fields]
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a finite number")
         for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+            tables[-1][name].append(value)
+    if not tables:
+        raise MeasureError(f"{path}: no data")
+    for index, table in enumerate(tables):
+        if len(table["time"]) < 2:
+            raise MeasureError(f"{path}: table {index} has no data")
+    return tables
+
+
+def read_table(path):
+    tables = read_tables(path)
+    if len(tables) != 1:
+        raise MeasureError(f"{path}: {len(tables)} tables, expected 1")
+    return tables[0]
 
 
 def value_at(time, wave, at):
@@ -93,6 +116,20 @@ def staircase_offset(records):
     return (inputs[i - 1] + inputs[i]) / 2
 
 
+def search_offset(records, resolution):
+    """Input (BL - VREF) at which the decision turns, from firings at inputs in any order."""
+    zeros = [r["bl"] - r["ref"] for r in records if not r["one"]]
+    ones = [r["bl"] - r["ref"] for r in records if r["one"]]
+    if not zeros or not ones:
+        raise MeasureError("offset outside the searched range")
+    below, above = max(zeros), min(ones)
+    if below >= above:
+        raise MeasureError(f"a zero at {below * 1e3:.2f} mV lies above a one at {above * 1e3:.2f} mV")
+    if above - below > resolution:
+        raise MeasureError(f"offset bracketed to {(above - below) * 1e3:.2f} mV only")
+    return (below + above) / 2
+
+
 def block_figures(records):
     """sa_block: firing 0 clears DOUT, firing 1 reads a one, firing 2 a zero, firing 3 brings
     the bitline onto the staircase, and the rest are the staircase."""
@@ -112,14 +149,10 @@ def block_figures(records):
     }
 
 
-def margin_figures(one_records, zero_records):
-    """sense: firing 0 is the worst-data read on both bitlines, firing 1 brings them onto the
-    staircase, and the rest are the staircases."""
-    if len(one_records) != len(zero_records) or len(one_records) < 5:
-        raise MeasureError("the two amplifiers saw different or too few firings")
-    one, zero = one_records[0], zero_records[0]
-    offset_one = staircase_offset(one_records[2:])
-    offset_zero = staircase_offset(zero_records[2:])
+def margin_figures(one, zero, search_one, search_zero):
+    """sense: the worst-data read on both bitlines, then each amplifier's offset search."""
+    offset_one = search_offset(search_one, RESOLUTION)
+    offset_zero = search_offset(search_zero, RESOLUTION)
     gap_one = one["bl"] - one["ref"]
     gap_zero = zero["ref"] - zero["bl"]
     offset = offset_one if abs(offset_one) >= abs(offset_zero) else offset_zero
@@ -135,20 +168,31 @@ def margin_figures(one_records, zero_records):
     }
 
 
+def sense_figures(tables):
+    """The first table is the read and every later one a search run of one firing."""
+    if len(tables) < 2:
+        raise MeasureError(f"{len(tables)} tables, expected the read and the search runs")
+    fired = {"a": [], "b": []}
+    for index, columns in enumerate(tables):
+        for side in fired:
+            records = firings(columns, "v(en)", f"v(bl{side})", "v(vref)", f"v(dout{side})")
+            if len(records) != 1:
+                raise MeasureError(f"table {index}: {len(records)} firings, expected 1")
+            fired[side].append(records[0])
+    return margin_figures(fired["a"][0], fired["b"][0], fired["a"][1:], fired["b"][1:])
+
+
 def main(argv):
     if len(argv) != 2 or argv[0] not in ("block", "sense"):
         print("usage: sense_post.py block|sense WAVEFILE", file=sys.stderr)
         return 2
     mode, path = argv
     try:
-        columns = read_table(path)
         if mode == "block":
-            records = firings(columns, "v(en)", "v(bl)", "v(vref)", "v(dout)")
+            records = firings(read_table(path), "v(en)", "v(bl)", "v(vref)", "v(dout)")
             figures = block_figures(records)
         else:
-            one = firings(columns, "v(en)", "v(bla)", "v(vref)", "v(douta)")
-            zero = firings(columns, "v(en)", "v(blb)", "v(vref)", "v(doutb)")
-            figures = margin_figures(one, zero)
+            figures = sense_figures(read_tables(path))
     except (OSError, MeasureError) as error:
         print(f"sense_post: {error}", file=sys.stderr)
         return 1
