@@ -12,10 +12,9 @@ include mk/*.mk
 sim: all
 	signoff sim signoff/rumzo.toml macro --corner tt
 
-# what CI runs
+# what CI runs: sign-off, then the project's own tests, whose count closes the output
 test: all
-	$(MAKE) unit
-	$(MAKE) signoff
+	status=0; $(MAKE) signoff || status=1; $(MAKE) unit || status=1; exit $$status
 
 signoff: all
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification and the
-locked limits, and a second reading of the plan added five cases (S1 to S5). Each finding
+locked limits, and a second reading of the plan added five cases (S1 to S5). R14 comes from
+the review of the first cut, whose other findings are taken up with the corners. Each finding
 below gives the failing case, its severity, what was done, and the test or run that covers
 it. "Pending" means the covering bench is not built yet and the item is on the pending list.
 
@@ -23,7 +24,9 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
        of a read, WL and HOLD of a write). The sequencer adds rest cycles so that ACC is low
        at least 3/7 of the time for every pin code.
      - hold_traffic row (hold bench, 30 samples a corner); sequencer bench checks the idle
-       share for all 512 codes. hold_burst is pending.
+       share for all 512 codes; hold_burst, hold_burst_peak and hold_burst_read rows at sf, fs
+       and ff (hold_burst bench, 200 accesses, nominal devices). Their 30-sample runs are
+       pending (hold_burst_samples).
    * - R2
      - The idle buffer cannot return the word-line charge of back-to-back accesses.
      - serious
@@ -67,14 +70,26 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - Write bitlines rise while unselected word-lines sit at the idle level.
      - moderate
      - Write bitlines are driven only under ACC.
-     - sequencer bench; hold_burst pending.
+     - sequencer bench; hold_burst and hold_burst_peak rows, whose burst writes ones. The
+       bench shows a lift of the column's zeros during each write at ff and fs that this fix
+       does not remove (pending, write_lifts_zeros).
    * - R10
      - Sign-off does not fit in 30 minutes.
      - moderate
      - The macro benches clock the sequencer from an XSPICE oscillator, so the 1 GHz clock
        adds no analog breakpoints, and ngspice keeps its normal truncation tolerance with
-       d_cosim (xtrtol=7). The measured times are in the README.
+       d_cosim (xtrtol=7). The macro decks use trapezoidal integration, the hold bench takes
+       an operating point instead of a 10 ms transient, and the sense bench bisects the offset
+       in short runs. The measured times are in the README.
      - CI wall time in the README.
+   * - R14
+     - The sense bench's offset staircase did not straddle VREF, so offsets below about
+       -8 mV were lost (10 of 30 samples at ss).
+     - serious
+     - The bench bisects the input between -64 and +64 mV about VREF, one firing a run, and
+       fails a sample whose offset lies outside that range.
+     - sense_margin row, 30 samples a corner; tests of the post script with offsets of both
+       signs and garbled input.
    * - S1
      - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
        rarely contain a 1.6% cell.
@@ -100,7 +115,7 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - The longest phase setting is not the worst case for zeros under traffic.
      - serious
      - Rest cycles keep the idle share at 3/7 or more for every code.
-     - sequencer bench over all 512 codes; hold_burst at codes 0, 0, 7, 3 pending.
+     - sequencer bench over all 512 codes; hold_burst_longest row at sf, codes 0, 0, 7, 3.
    * - S5
      - READY accepts accesses long before VIDLE and VREF exist after power-up.
      - serious

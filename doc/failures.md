@@ -22,6 +22,15 @@ through the idle switches into a tap of about 3 Mohm. Fix: the pull-ups and the 
 switches now hang on a shared header and footer (wl_rails) that are off at rest. VIDLE at ff
 is now 5.7 mV above the ladder's unloaded level.
 
+**A write of ones lifts the stored zeros of its column (open).** The write driver raises BL
+about 250 ps after ACC, while the unselected word-lines float until ACT closes their ground
+switches through the four inverters of wl_rails. BL couples them from 0.20 to 0.33 V at ff, and
+every stored zero of the column rises by about 90 mV at ff and 71 mV at fs for a moment
+(hold_burst bench, nominal devices), plus about 20 mV when the idle switches reconnect before
+BL is discharged. The zeros recover within two cycles, so the level after the burst is 0.4 mV
+at ff. Not mended yet. The fix to try is to gate the write driver's pull-up with ACT and to
+close the idle switches only after BL is discharged.
+
 **Per-row timing logic made the macro slow to simulate.** Each of the 16 word-line drivers had
 its own ACC delay chain and break-before-make gates, 20 devices each. They are now shared in
 wl_rails, which drives ACT, ACTB and IDLEG to all rows.
@@ -100,19 +109,37 @@ threshold shift. Wider hand-over PMOS (0.5 to 2 um) and latch NMOS (1/0.3 to 2/0
 firing after the read is now a settling firing that is not used, and the BL switch is closed
 at t = 0 so that VREF starts at its level.
 
+**An offset staircase that did not straddle VREF.** The first sense bench ramped both bitlines
+from 10 mV under VREF in 2 mV steps, but the set switch drops the bitline by about 24 mV as it
+opens, so the staircase ran from about -34 to +33 mV at tt. At ss its first steps after the read
+did not rise, and the post script rejected 10 of 30 samples in the CI run of 2026-12-24. They
+were not unresolved amplifiers. The bench now bisects the input between -64 and +64 mV in seven
+to nine short runs of one firing each, the first of which measures the switch drop. Every
+sample at the five corners resolves to a bracket of 1.5 mV or less (sense bench, 30 samples a
+corner), at about 5 CPU seconds a sample instead of 17 to 37.
+
+**DOUT undecided near the offset (open).** At ss and sf an input within about 1 mV of the
+amplifier's offset can leave DOUT between 20 and 80 % of VDD when SA_EN falls (40 of 430
+search firings at ss, 20 of 420 at sf), and DOUT may then settle the other way. The sense bench
+takes the decision at the fall of SA_EN. How the macro captures DOUT has not been checked
+against this.
+
 ## Macro at ss
 
 **Ones read as zeros at ss (open).** In the CI run of 2026-12-24 the checkerboard gave 0 wrong
 bits at tt, ff, sf and fs but 256 of 512 at ss (1.08 V, -20 C), and the read bench 16 of 32:
 every stored one read as zero. The column bench with the same cell, drivers and write driver
 writes the one at ss (ST at 1.08 V) and lifts BL to 495 mV against a 180 mV reference, and the
-sense bench finds no offset in 10 of 30 samples at ss, so the sense path at ss (the amplifier's
-decision at 1.08 V, -20 C, or SA_EN from its buffer across 16 amplifiers) is the suspect. Not
-mended yet. The read bench's cycle figure is void in that case (DOUT never toggles, so its
+sense bench found no offset in 10 of 30 samples at ss, so the sense path at ss was the first
+suspect. That loss came from the bench's staircase (see Sense amplifier), and the corrected
+sense bench reads a one right in all 30 samples at ss. A later review found that the write of a
+one leaves the cell between its states when RL falls at ss (review of the first cut, R13),
+which fits every one reading as zero. Not mended yet. The read bench's cycle figure is void in that case (DOUT never toggles, so its
 last crossing lies before the clock edge), and the bench should refuse such a figure.
 
 **A stored zero rises at ss, -20 C (open).** In the hold bench of the CI run the worst stored
-zero of 12 a sample stood at 85 mV on average after 10 ms at ss (mean + 3 sigma 320 mV), though
+zero of 12 a sample stood at 85 mV on average after 10 ms at ss (mean + 3 sigma 320 mV), and
+the steady state from an operating point is the same to 1.3 uV, though
 the subthreshold ratio of M1's sink to M2's source is about 40 there. Gate current of M3 and M4
 into ST does not fall with temperature as the subthreshold currents do, so it is the suspect.
 Not mended yet.
@@ -143,5 +170,31 @@ The macro library keeps both vectors under 32 bits; a checkerboard needs only tw
 the macro took about 4 CPU seconds per simulated ns. The clock now comes from an XSPICE
 oscillator, which adds no analog breakpoints, and `xtrtol=7` restores the usual truncation
 tolerance.
+
+**The hold bench spent its time settling.** It ran a 10 ms transient at 1 us steps for each of
+its 150 samples, about 2 CPU minutes a sample. It now takes the hold level from an operating
+point of the same circuit. A nodeset puts the 16 cells in their stored states and every
+periphery node at its rest level, and gmin stepping, source stepping and the transient fallback
+are switched off, so that a missed point is an ngspice error. Without the nodesets Newton
+diverged from ngspice's default start, and gmin stepping then settled all 16 cells as ones. On
+5 seeds at each corner the figures equal those of the transient to 1.3 uV of the stored-zero
+node, at about 3 CPU seconds a sample.
+
+**Simulation time of the macro, again.** A macro run took about 20 CPU minutes, about 21 ms a
+Newton iteration over some 3,400 sg13_lv devices, and ten of them (macro and macro_schematic at
+five corners) filled most of CI. Trapezoidal integration with a 0.1 mV Newton voltage tolerance
+takes 48,700 iterations against gear's 61,300 at tt, with the same bits and the same sag to
+0.1 mV. Trapezoidal integration alone gave the same bits at ff and ss (0 and 256) with the sag
+within 0.3 mV of gear's. Loosening the charge tolerance as well
+(chgtol 1e-13) halved the time points but gave 114 wrong bits at tt, so the cell or the sense
+path sits close to an edge that the integration error can cross (open, listed as
+tolerance_bits). The default charge tolerance is kept.
+
+**Co-simulation behind the analog time at ss.** At ss, with gear or trapezoidal integration,
+ngspice prints "XSPICE time is behind vtime" once an access, 27 ps before a clock edge. d_cosim
+cannot take a Verilator step back when the analog step that followed it is shortened, so it
+issues the pending output with its delay counted from the co-simulation's own time (as its
+code reads), so the edge keeps its time. The bits at ss agree between the two integrations (256)
+and the sag differs by 0.3 mV (12.1 and 12.4 mV).
 
 **`>` in ngspice `let`.** It is taken as a redirection; the decks use `gt` and `lt`.
