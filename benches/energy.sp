@@ -98,6 +98,8 @@ xmacro addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9
 .control
 set num_threads=1
 save v(vdd) v(ready) v(keep) v(done) v(err0) v(err1) v(err2) v(err3) v(err4) i(vmacro) i(vseq)
+* integration as in the macro deck
+option method=trap vntol=1e-4 abstol=1e-10
 tran 50p 112n 0 200p
 let last = length(time) - 1
 let half = 0.5*v(vdd)[last]

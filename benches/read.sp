@@ -89,7 +89,11 @@ xmacro addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9
 save v(vdd) v(ready) v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(err8) v(err9)
 * DONE and the counts ramp together; stop near the top of the ramp
 stop when v(done) > 1
-tran 50p 300n
+
+* integration as in the macro deck; DOUT crossings are interpolated, so the default step
+* bound of the macro deck serves
+option method=trap vntol=1e-4 abstol=1e-10
+tran 0.2n 300n
 let last = length(v(done)) - 1
 let half = 0.5*v(vdd)[last]
 let errors = 0
