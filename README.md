@@ -26,33 +26,42 @@ access device, whose word-line rests at a raised idle level (VIDLE) instead of g
 
 ## Results
 
-Every figure below comes from the schematic (no part of the macro is drawn yet) and from
-`signoff sim` runs of one bench at one corner made on 2026-12-23, unless the CI run is named.
-Mismatch figures use 30 fixed-seed samples.
+Every figure below comes from the schematic (no part of the macro is drawn yet). Figures
+named "CI" come from the CI run on a clean clone of 2026-12-24 at 17:39, and the others from
+`signoff sim` runs of one bench at one corner made on 2026-12-23 and 2026-12-24. Mismatch
+figures use 30 fixed-seed samples a corner.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits | tt | macro | met |
-| checkerboard (and checkerboard_schematic) | 0 bits | 0 at tt, ff, sf, fs; 256 at ss | all | macro, CI run of 2026-12-24 | missed at ss |
-| read_cycle, clock edge to latched data | 8 ns at ss | 6.47 ns at tt; at ss the ones read as zero and the figure is withheld | ss | read, CI run of 2026-12-24 | missed |
-| sense_margin, mean - 3 sigma | 40 mV | 197 (tt), 216 (ff), 176 (sf) mV; 10 of 30 samples unresolved at ss, 1 at fs | all | sense, on its own 16-cell bitlines, CI run of 2026-12-24 | missed at ss and fs |
-| hold_zero, mean + 3 sigma | 150 mV | 7.9 (sf), 2.8 (ff), 1.0 (tt) mV; 320 mV at ss | all | hold, CI run of 2026-12-24 | missed at ss |
-| hold_one | every sample | every sample | all | hold, CI run of 2026-12-24 | met |
-| standby, 75% zeros, ladder included | 400 nA | 212 nA | tt | standby | met |
-| standby_hot (stretch) | 2 uA | 17.5 uA | ff | standby | missed |
-| energy per access, two reads per write | 3 pJ | 3.92 pJ (sequencer 2.37 pJ) | tt | energy, CI run of 2026-12-24 | missed |
-| ladder_current | 100 nA | 52.3 nA (91.5 nA at ff) | all | ladder | met |
-| idle_buffer_stability, phase margin | 60 deg | 66 to 74 deg | all | idlebuf | met |
-| idle_buffer_startup | 5 mV | 1.5 to 2.7 mV | all | idlebuf | met |
-| sequencer_bench, failures | 0 | 0 over 6169 accesses and all 512 codes | - | sequencer | met |
-| sequencer_reset, unknown outputs | 0 | 0 | - | sequencer (Icarus) | met |
-| sequencer_violations | 0 | 0 | - | seqflow | met |
-| sequencer_slack_slow | 0 ns | -0.48 ns | slow library | seqflow | missed |
-| sequencer_slack_fast | 0 ns | +0.18 ns | fast library | seqflow | met |
+| function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits | tt | macro, CI | met |
+| checkerboard (and checkerboard_schematic) | 0 bits | 0 at tt, ff, sf, fs; 256 at ss | all | macro and macro_schematic, CI | missed at ss |
+| read_cycle, clock edge to latched data | 8 ns at ss | 6.47 ns at tt; at ss the ones read as zero and the figure is withheld | ss | read, CI (tt from `signoff sim`) | missed |
+| sense_margin, mean - 3 sigma | 40 mV | 197 (tt), 172 (ss), 215 (ff), 175 (sf), 218 (fs) mV | all | sense, 30 samples a corner, on its own 16-cell bitlines, CI | met on the schematic; the column is not drawn |
+| hold_zero, mean + 3 sigma | 150 mV | 1.0 (tt), 320 (ss), 2.8 (ff), 7.9 (sf), 1.0 (fs) mV | all | hold, CI | missed at ss |
+| hold_one | every sample | every sample | all | hold, CI | met |
+| standby, 75% zeros, ladder included | 400 nA | 212 nA | tt | standby, CI | met |
+| standby_hot (stretch) | 2 uA | 17.5 uA | ff | standby, CI | missed |
+| energy per access, two reads per write | 3 pJ | 3.88 pJ (sequencer 2.35 pJ) | tt | energy, CI | missed |
+| ladder_current | 100 nA | 33.8 to 91.5 nA (91.5 at ff) | all | ladder, CI | met |
+| idle_buffer_stability, phase margin | 60 deg | 66 to 74 deg | all | idlebuf, CI | met |
+| idle_buffer_startup | 5 mV | 1.5 to 2.7 mV | all | idlebuf, CI | met |
+| sequencer_bench, failures | 0 | 0 over 6169 accesses and all 512 codes | - | sequencer, CI | met |
+| sequencer_reset, unknown outputs | 0 | 0 | - | sequencer (Icarus), CI | met |
+| sequencer_violations | 0 | 0 | - | seqflow, CI | met |
+| sequencer_slack_slow | 0 ns | -0.48 ns | slow library | seqflow, CI | missed |
+| sequencer_slack_fast | 0 ns | +0.18 ns | fast library | seqflow, CI | met |
 | model_agreement | 10% | no model yet | - | - | open |
-| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 0.61 (sf), 0.92 (ss), 1.96 (ff), 2.15 (tt) | all | hold, CI run of 2026-12-24 | met |
-| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 0.25 (sf), 0.56 (ss), 1.60 (ff), 1.79 (tt) | all | hold, CI run of 2026-12-24 | missed at sf |
-| idle_sag (project) | 10 mV | 10.3 to 12.1 mV (11.2 at tt) | all | macro, CI run of 2026-12-24 | missed |
+| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 0.61 (sf), 0.92 (ss), 1.96 (ff), 2.15 (tt), 3.14 (fs) | all | hold, CI | met |
+| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 0.25 (sf), 0.56 (ss), 1.60 (ff), 1.79 (tt), 2.78 (fs) | all | hold, CI | missed at sf |
+| hold_burst (project), highest stored zero of 15 rows after 200 writes and reads of ones to another row | 150 mV | 20.1 (sf), 0.7 (fs), 0.4 (ff) mV; 18.6 at tt | sf, fs, ff | hold_burst, nominal devices, CI (tt from `signoff sim`) | met |
+| hold_burst_peak (project), the same at any time in the burst | 150 mV | 31.6 (sf), 70.9 (fs), 93.7 (ff) mV | sf, fs, ff | hold_burst, CI | met |
+| hold_burst_read (project), read-back after the burst | 0 bits | 0 | sf, fs, ff | hold_burst, CI | met |
+| hold_burst_longest (project), hold_burst at codes 0, 0, 7, 3 | 150 mV | 9.7 mV | sf | hold_burst, CI | met |
+| idle_sag (project) | 10 mV | 10.2 (ff) to 12.3 (ss) mV, 11.3 at tt | all | macro, CI | missed |
+
+The hold_burst rows run nominal devices in CI. Their 30-sample runs are not made yet and are
+listed in signoff/pending. A write of ones lifts the stored zeros of its column for a moment
+(the peaks above), which is open and listed too.
 
 The cell's load PMOS leaks 2.0 pA at tt, 27 C and 136 pA at sf, 1.08 V, 85 C as a single
 0.15/0.13 um device, and 0.65 pA and 48 pA as the two-device stack that the cell uses (leak
@@ -64,32 +73,36 @@ prints first.
 
 ### Simulation time
 
-| Bench | CPU time at one corner (tt) |
-|---|---|
-| macro (64 accesses, 579 ns) | 20.3 min |
-| macro_schematic | the same deck, about 20 min |
-| read (18 accesses) | 6.8 min |
-| energy | 7.4 min |
-| standby | 2.5 min |
-| sense | 37 s a sample, 30 samples a corner |
-| hold | 15 s a sample, 30 samples a corner |
-| seq_cells | 3 min |
-| seqflow | 2.3 min |
-| sequencer | 12 s |
-| ladder, idlebuf, sa, leak | under 15 s each |
+Minutes of each bench's runs in the CI run of 2026-12-24 at 17:39 on a clean clone (8 cores,
+every run on one ngspice thread, read with the shared bench-times tool from the run folders'
+times; runs that shared the cores ran slower than alone):
 
-The whole CI run on a clean clone of 2026-12-24 took 75.5 minutes of wall time and 512 CPU
-minutes on 8 cores, against the 30 minutes aimed at. The ten whole-macro runs (macro and
-macro_schematic at five corners, about 20 CPU minutes each) and the hold bench at ss (90 s a
-sample) take most of it. That run ended SIGNOFF FAIL, on rows that were not yet on the pending
-list (checkerboard and checkerboard_schematic at ss, sense_margin, hold_zero at ss); they are on
-it now. The read bench then reported a negative cycle at ss, where the ones read as zero; it now
-withholds the figure when any bit is wrong.
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| macro (64 accesses, 579 ns) | 5 corners | 18.8 (ss) to 20.1 (tt, fs) | 98.3 |
+| macro_schematic (the same deck, column schematic forced) | 5 corners | 18.7 (ss) to 20.3 (fs) | 98.8 |
+| sense | 30 samples at 5 corners | about 0.14 | 21.1 |
+| hold_burst (200 accesses, then read-back) | sf, fs, ff, and sf at codes 0 0 7 3 | 4.1 to 5.4 | 18.4 |
+| energy | tt | 12.4 | 12.4 |
+| hold | 30 samples at 5 corners | about 0.06 | 8.7 |
+| standby | tt, ff | 3.1, 2.7 | 5.8 |
+| read | ss | 5.8 | 5.8 |
+| seqflow | 1 | 1.9 | 1.9 |
+| idlebuf, ladder, sequencer | 11 | under 0.1 | 1.0 |
+
+The run took 40.3 minutes of wall time and 272 CPU minutes in all, against the 30 minutes
+aimed at and the 240 CPU minutes allowed; it is over both, and listed as ci_cpu in
+signoff/pending. The ten macro runs take 197 of the 272 minutes. Alone on the machine, the
+macro at tt takes 18.7 CPU minutes (the deck that signoff wrote for tt, run by ngspice by hand
+on 2026-12-24 beside one other run): 48,700 Newton
+iterations at about 21 ms each, 92 % of it in the evaluation of its 3,240 PSP devices. The
+settings tried against it, and why none cut more than a fifth, are in the design failure
+notes (Design failures, Benches and tools).
 
 ## Commands
 
     make sim     # the macro at typical: checkerboard and inverse, with its figures
-    make test    # what CI runs: the project's own tests, then `signoff run` on each configuration
+    make test    # what CI runs: `signoff run` on each configuration, then the project's own tests
 
 Both need the tool `signoff`, the project's sign-off command, which is installed on the
 project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from
@@ -148,7 +161,11 @@ the stack leaks 0.65 pA and 48 pA. The idle level is 0.155 of VDD at the default
 The hold bench measures, for 16 M1 and M2 pairs per sample with ST forced to 150 mV, the
 worst ratio of M1's sink to M2's source, and the row hold_ratio keeps its log above log 2 at
 mean - 3 sigma. The same ratio averaged with the grounded word-line over the 4/7 of the time
-ACC may be high is the row hold_traffic.
+ACC may be high is the row hold_traffic. The level of a stored zero at rest (hold_zero) is the
+operating point of the column with its drivers and ladder, which is the steady state that a
+long transient approaches. Under traffic, the hold_burst bench makes 200 back-to-back writes
+and reads of ones to row 0 of one column through the sequencer while fifteen rows hold zeros,
+and then reads them back.
 
 ### Files
 

@@ -186,9 +186,31 @@ five corners) filled most of CI. Trapezoidal integration with a 0.1 mV Newton vo
 takes 48,700 iterations against gear's 61,300 at tt, with the same bits and the same sag to
 0.1 mV. Trapezoidal integration alone gave the same bits at ff and ss (0 and 256) with the sag
 within 0.3 mV of gear's. Loosening the charge tolerance as well
-(chgtol 1e-13) halved the time points but gave 114 wrong bits at tt, so the cell or the sense
-path sits close to an edge that the integration error can cross (open, listed as
-tolerance_bits). The default charge tolerance is kept.
+(chgtol 1e-13) cut the iterations by a third but gave wrong bits at tt (114 in one run, 48 in
+a second). The second run was traced: stored zeros of odd columns turned to ones while a one
+was written in another row of their column. In one 200 ps trapezoidal step the stored-zero
+node went from -37 mV to 0.92 V, while the same write at the default tolerance lifts it by
+12 mV (from -45 to -33 mV) and M1, with its word-line coupled to 0.22 V, can lift it by about
+60 mV in 200 ps. A charge tolerance of 0.1 pC is far above the charge of a 1 fF node, so the
+step was accepted after Newton had settled the cell in its other state: an error of the
+simulator's settings, not an edge of the cell. The default charge tolerance is kept.
+
+**CI over its CPU budget.** The CI run of 2026-12-24 at 17:39 on a clean clone took 40.3
+minutes of wall time and 272 CPU minutes, against 30 and 240 (bench-times; the macro and
+macro_schematic runs took 18 to 20 minutes each, 197 minutes together). A macro run spends
+92 % of its time evaluating the 3,240 PSP devices, about 19 ms an iteration, 4.3 iterations
+a time point, and some 15 time points a nanosecond, idle cycles included: each edge of a
+sequencer output is a breakpoint after which the step starts again from a few picoseconds.
+Tried on the first 25 ns at tt, against 2,128 iterations: an iteration limit of 30 or 100 a
+point (the same 2,128: no point was rejected for want of convergence), a 1 mV Newton
+tolerance (2,064), slower or faster edges of the digital-to-analog bridges (2,013 at 150 ps,
+2,207 at 20 ps), a co-simulation delay of 150 or 200 ps (2,052 and 2,031). None saves more
+than 6 %. Earlier attempts (a 1 ns step limit, no operating-point iteration, a combinational
+requester) saved nothing. The cut has to come from fewer devices in the column; it is open
+and listed as ci_cpu.
+
+Trapezoidal integration did not suit the sense bench: one sample at sf then bracketed its
+offset only to 2.03 mV, so that bench stays on gear.
 
 **Co-simulation behind the analog time at ss.** At ss, with gear or trapezoidal integration,
 ngspice prints "XSPICE time is behind vtime" once an access, 27 ps before a clock edge. d_cosim
