@@ -22,7 +22,7 @@ alow [low_b] [low_d] to_logic
 ahigh [high_b] [high_d] to_logic
 
 * Sequencer, bit order as in the cosim top (first node is the top bit)
-.model sequencer d_cosim simulation="$ROOT/build/seq/rumzo_sequencer_cosim.so" delay=20p
+.model sequencer d_cosim simulation="$ROOT/build/seq/rumzo_sequencer_cosim.so" delay=50p
 aseq [clk_d rst_d req_d we_d low_d low_d low_d low_d low_d high_d low_d low_d low_d]
 + [ready_d acc_d wl_en_d rl_en_d bl_float_d wr_en_d sa_en_d keep_d] sequencer
 

@@ -32,7 +32,7 @@ adout [dout15_b dout14_b dout13_b dout12_b dout11_b dout10_b dout9_b dout8_b dou
 + [dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] to_logic
 
 * sequencer and requester: one read of row 0, checked against the stored pattern
-.model control d_cosim simulation="$ROOT/build/power/rumzo_standby_cosim.so" delay=20p
+.model control d_cosim simulation="$ROOT/build/power/rumzo_standby_cosim.so" delay=50p
 actl [clk_d rst_d low_d low_d low_d low_d low_d high_d low_d low_d low_d
 + dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
 + [ready_d acc_d wl_en_d rl_en_d bl_float_d wr_en_d sa_en_d keep_d

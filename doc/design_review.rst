@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification and the
-locked limits, and a second reading of the plan added five cases (S1 to S5). R14 comes from
-the review of the first cut, whose other findings are taken up with the corners. Each finding
+locked limits, and a second reading of the plan added five cases (S1 to S5). R13 and R14 come
+from the review of the first cut, whose other findings are taken up with the corners. Each finding
 below gives the failing case, its severity, what was done, and the test or run that covers
 it. "Pending" means the covering bench is not built yet and the item is on the pending list.
 
@@ -84,6 +84,14 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
        minutes, against 30 and 240, 197 of them in the ten macro runs; open until the column
        has fewer devices (ci_cpu in the pending list).
      - CI wall time and each bench's minutes in the README.
+   * - R13
+     - A written one has no margin at ss: ST reaches only 0.54 V, the old M3 cannot pull STB
+       down before RL falls, and every one of the checkerboard reads as zero.
+     - serious
+     - M3 is 0.3/0.3 um (lower threshold, trip 0.46 V at ss) and M4 the minimum 0.15/0.13 um.
+       STB is at 0.1 mV when RL falls at ss, and the zero write still completes.
+     - write_one, write_zero (write bench, 30 samples at ss) and write_errors at every corner;
+       checkerboard at ss.
    * - R14
      - The sense bench's offset staircase did not straddle VREF, so offsets below about
        -8 mV were lost (10 of 30 samples at ss).

@@ -126,23 +126,39 @@ against this.
 
 ## Macro at ss
 
-**Ones read as zeros at ss (open).** In the CI run of 2026-12-24 the checkerboard gave 0 wrong
-bits at tt, ff, sf and fs but 256 of 512 at ss (1.08 V, -20 C), and the read bench 16 of 32:
-every stored one read as zero. The column bench with the same cell, drivers and write driver
-writes the one at ss (ST at 1.08 V) and lifts BL to 495 mV against a 180 mV reference, and the
-sense bench found no offset in 10 of 30 samples at ss, so the sense path at ss was the first
-suspect. That loss came from the bench's staircase (see Sense amplifier), and the corrected
-sense bench reads a one right in all 30 samples at ss. A later review found that the write of a
-one leaves the cell between its states when RL falls at ss (review of the first cut, R13),
-which fits every one reading as zero. Not mended yet. The read bench's cycle figure is void in that case (DOUT never toggles, so its
-last crossing lies before the clock edge), and the bench should refuse such a figure.
+**Ones read as zeros at ss.** In the CI run of 2026-12-24 the checkerboard gave 0 wrong bits
+at tt, ff, sf and fs but 256 of 512 at ss (1.08 V, -20 C), and the read bench 16 of 32: every
+stored one read as zero. A probe of the first write of word 0 in the macro at ss showed the
+cause. WL0 reaches VDD about 1.3 ns after ACC, RL0 falls 1 ns later, and in that window ST
+rises only to WL less M1's threshold (0.54 V). With 0.54 V on its gate, the old M3 (0.15/0.13
+um) pulled STB from 1.19 V (coupled above VDD by RL's rise) only to 1.05 V by the time RL fell.
+M4 and M5 then held STB at 0.69 V and the cell stayed at ST 0.53 V, which reads as zero. The
+trip of the M3 and M4 inverter at ss was 0.54 V, exactly the level a written one reaches.
 
-**A stored zero rises at ss, -20 C (open).** In the hold bench of the CI run the worst stored
-zero of 12 a sample stood at 85 mV on average after 10 ms at ss (mean + 3 sigma 320 mV), and
-the steady state from an operating point is the same to 1.3 uV, though
-the subthreshold ratio of M1's sink to M2's source is about 40 there. Gate current of M3 and M4
-into ST does not fall with temperature as the subthreshold currents do, so it is the suspect.
-Not mended yet.
+Fix: M3 is now 0.3/0.3 um, whose longer channel has the lower threshold in this kit, and M4 is
+the minimum 0.15/0.13 um. Their trip at ss falls to 0.46 V, and STB is at 0.1 mV when RL
+falls. Of the variants run (first write at ss in the macro), a minimum M4 alone left STB at
+0.85 V when RL fell, M3 at 0.15/0.2 um with the minimum M4 at 0.42 V, and a 0.3/0.13 um M3
+with the old M4 still failed. A stored zero keeps a wide margin, since STB drops by 100 mV
+only when ST reaches 0.41 V (fs) to 0.48 V (ss). The write bench now writes a one over a zero
+and a zero over the one in row 0 with real drivers and the default codes; the old cell fails
+it at ss as the macro did. With the new cell, STB when RL falls is 0.006 of VDD and ST of the
+written zero 0.13 of VDD (mean + 3 sigma of 30 samples at ss), and the macro at ss writes and
+reads all 512 bits (`signoff sim` runs of 2026-12-24, schematic).
+
+**A stored zero rises at ss, -20 C.** In the hold bench of the CI run the worst stored zero of
+12 a sample stood at 85 mV on average at ss (mean + 3 sigma 320 mV), though the subthreshold
+ratio of M1's sink to M2's source is about 40 there. At -20 C the gate tunnelling current of
+M4, whose channel sits at VDD, is most of what reaches a stored zero (review of the first
+cut, R12). With M4 at the minimum gate area, mean + 3 sigma at ss is 124 mV against 150 (hold
+bench, `signoff sim` of 2026-12-24, 30 samples).
+
+**Co-simulation step at ss.** With the new cell, the macro at ss on trapezoidal integration
+stopped at 120 ns on a time step too small in the bench's KEEP buffer, after ngspice had
+printed "XSPICE time is behind vtime" several times. A d_cosim output delay of 50 ps instead of
+20 ps ran through, as did gear or a damped trapezoidal rule (xmu 0.3), and was the fastest of
+the three. The 50 ps stand for the sequencer flops' clock to output, so every bench that runs
+the sequencer in d_cosim now uses it.
 
 **Traffic ratio at sf.** With ACC low for 3/7 of the time, the worst-of-16 ratio has mean - 3
 sigma of 0.25 decades at sf against 0.30. The idle level or the idle share must rise.
