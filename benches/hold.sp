@@ -92,89 +92,55 @@ xrl15 sel rl_en rl15 vdd 0 rl_driver
 cwl15 wl15 0 8f
 crl15 rl15 0 8f
 xcol bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rl0 rl1 rl2 rl3 rl4 rl5 rl6 rl7 rl8 rl9 rl10 rl11 rl12 rl13 rl14 rl15 din wr_en bl_float vref sa_en dout vdd 0 column
-* hold ratio fixture: M1 and the M2 stack as in the cell, ST forced to 150 mV,
-* M1's gate at ground in the hold point and then at its VIDLE
+* hold ratio fixture
+* Sixteen copies of the cell with ST forced to 150 mV, BL and RL at ground, and M1's gate at
+* ground in the hold point and then at its VIDLE. The forcing source takes whatever M1 sinks
+* beyond what the rest of the cell (the M2 stack, the gates of M3 and M4, the junctions) puts
+* into ST, so those sources are the current through M1 plus the current of the forcing source.
+* The cell keeps ST internal, so its devices are repeated here and must be kept equal.
+.subckt hold_cell BL WL RL ST VDD VSS
+xm1 BL WL s1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+vm1 ST s1 0
+xm2a VDD STB NL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
+xm2b NL STB ST VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
+xm3 STB ST VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm4 STB ST N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
+xm5 N RL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.06p ps=1.28u pd=1.0u
+.ends hold_cell
+
 vgr gr 0 0
-xs0 0 gr s0 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs0 s0 0 0.15
-xpa0 vdd vdd nl0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb0 nl0 vdd p0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp0 p0 0 0.15
-xs1 0 gr s1 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs1 s1 0 0.15
-xpa1 vdd vdd nl1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb1 nl1 vdd p1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp1 p1 0 0.15
-xs2 0 gr s2 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs2 s2 0 0.15
-xpa2 vdd vdd nl2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb2 nl2 vdd p2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp2 p2 0 0.15
-xs3 0 gr s3 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs3 s3 0 0.15
-xpa3 vdd vdd nl3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb3 nl3 vdd p3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp3 p3 0 0.15
-xs4 0 gr s4 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs4 s4 0 0.15
-xpa4 vdd vdd nl4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb4 nl4 vdd p4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp4 p4 0 0.15
-xs5 0 gr s5 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs5 s5 0 0.15
-xpa5 vdd vdd nl5 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb5 nl5 vdd p5 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp5 p5 0 0.15
-xs6 0 gr s6 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs6 s6 0 0.15
-xpa6 vdd vdd nl6 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb6 nl6 vdd p6 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp6 p6 0 0.15
-xs7 0 gr s7 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs7 s7 0 0.15
-xpa7 vdd vdd nl7 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb7 nl7 vdd p7 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp7 p7 0 0.15
-xs8 0 gr s8 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs8 s8 0 0.15
-xpa8 vdd vdd nl8 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb8 nl8 vdd p8 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp8 p8 0 0.15
-xs9 0 gr s9 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs9 s9 0 0.15
-xpa9 vdd vdd nl9 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb9 nl9 vdd p9 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp9 p9 0 0.15
-xs10 0 gr s10 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs10 s10 0 0.15
-xpa10 vdd vdd nl10 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb10 nl10 vdd p10 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp10 p10 0 0.15
-xs11 0 gr s11 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs11 s11 0 0.15
-xpa11 vdd vdd nl11 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb11 nl11 vdd p11 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp11 p11 0 0.15
-xs12 0 gr s12 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs12 s12 0 0.15
-xpa12 vdd vdd nl12 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb12 nl12 vdd p12 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp12 p12 0 0.15
-xs13 0 gr s13 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs13 s13 0 0.15
-xpa13 vdd vdd nl13 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb13 nl13 vdd p13 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp13 p13 0 0.15
-xs14 0 gr s14 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs14 s14 0 0.15
-xpa14 vdd vdd nl14 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb14 nl14 vdd p14 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp14 p14 0 0.15
-xs15 0 gr s15 0 sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-vs15 s15 0 0.15
-xpa15 vdd vdd nl15 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98u pd=0.7u
-xpb15 nl15 vdd p15 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
-vp15 p15 0 0.15
+xf0 0 gr 0 st0 vdd 0 hold_cell
+vst0 st0 0 0.15
+xf1 0 gr 0 st1 vdd 0 hold_cell
+vst1 st1 0 0.15
+xf2 0 gr 0 st2 vdd 0 hold_cell
+vst2 st2 0 0.15
+xf3 0 gr 0 st3 vdd 0 hold_cell
+vst3 st3 0 0.15
+xf4 0 gr 0 st4 vdd 0 hold_cell
+vst4 st4 0 0.15
+xf5 0 gr 0 st5 vdd 0 hold_cell
+vst5 st5 0 0.15
+xf6 0 gr 0 st6 vdd 0 hold_cell
+vst6 st6 0 0.15
+xf7 0 gr 0 st7 vdd 0 hold_cell
+vst7 st7 0 0.15
+xf8 0 gr 0 st8 vdd 0 hold_cell
+vst8 st8 0 0.15
+xf9 0 gr 0 st9 vdd 0 hold_cell
+vst9 st9 0 0.15
+xf10 0 gr 0 st10 vdd 0 hold_cell
+vst10 st10 0 0.15
+xf11 0 gr 0 st11 vdd 0 hold_cell
+vst11 st11 0 0.15
+xf12 0 gr 0 st12 vdd 0 hold_cell
+vst12 st12 0 0.15
+xf13 0 gr 0 st13 vdd 0 hold_cell
+vst13 st13 0 0.15
+xf14 0 gr 0 st14 vdd 0 hold_cell
+vst14 st14 0 0.15
+xf15 0 gr 0 st15 vdd 0 hold_cell
+vst15 st15 0 0.15
 
 * rest state
 * Both operating points start Newton from here. From ngspice's default start the kit's MOS
@@ -270,10 +236,11 @@ vp15 p15 0 0.15
 + v(xcol.xsa.t2)={vdd} v(xcol.xsa.outpb)=0 v(xcol.xsa.outnb)=0 v(xcol.xsa.z)=0
 + v(xcol.xsa.zb)={vdd} v(xcol.xsa.zi)=0 v(xcol.xsa.zd)={vdd} v(dout)={vdd}
 
-* fixture stacks
-.nodeset v(nl0)={vdd} v(nl1)={vdd} v(nl2)={vdd} v(nl3)={vdd} v(nl4)={vdd} v(nl5)={vdd} v(nl6)={vdd}
-+ v(nl7)={vdd} v(nl8)={vdd} v(nl9)={vdd} v(nl10)={vdd} v(nl11)={vdd} v(nl12)={vdd} v(nl13)={vdd}
-+ v(nl14)={vdd} v(nl15)={vdd}
+* fixture cells
+.nodeset v(xf0.stb)={vdd} v(xf0.nl)={vdd} v(xf0.n)={vdd} v(xf1.stb)={vdd} v(xf1.nl)={vdd} v(xf1.n)={vdd} v(xf2.stb)={vdd} v(xf2.nl)={vdd} v(xf2.n)={vdd} v(xf3.stb)={vdd} v(xf3.nl)={vdd} v(xf3.n)={vdd}
++ v(xf4.stb)={vdd} v(xf4.nl)={vdd} v(xf4.n)={vdd} v(xf5.stb)={vdd} v(xf5.nl)={vdd} v(xf5.n)={vdd} v(xf6.stb)={vdd} v(xf6.nl)={vdd} v(xf6.n)={vdd} v(xf7.stb)={vdd} v(xf7.nl)={vdd} v(xf7.n)={vdd}
++ v(xf8.stb)={vdd} v(xf8.nl)={vdd} v(xf8.n)={vdd} v(xf9.stb)={vdd} v(xf9.nl)={vdd} v(xf9.n)={vdd} v(xf10.stb)={vdd} v(xf10.nl)={vdd} v(xf10.n)={vdd} v(xf11.stb)={vdd} v(xf11.nl)={vdd} v(xf11.n)={vdd}
++ v(xf12.stb)={vdd} v(xf12.nl)={vdd} v(xf12.n)={vdd} v(xf13.stb)={vdd} v(xf13.nl)={vdd} v(xf13.n)={vdd} v(xf14.stb)={vdd} v(xf14.nl)={vdd} v(xf14.n)={vdd} v(xf15.stb)={vdd} v(xf15.nl)={vdd} v(xf15.n)={vdd}
 
 .control
 * Newton alone: no gmin or source stepping, and a zero step turns the transient fallback
@@ -318,43 +285,43 @@ let vref_mv = 1000*v(vref)
 print zero_mv one_holds vidle_mv vref_mv
 
 * hold ratio, M1's gate at ground
-let r0 = -i(vs0) / i(vp0)
-let r0 = min(r0, -i(vs1) / i(vp1))
-let r0 = min(r0, -i(vs2) / i(vp2))
-let r0 = min(r0, -i(vs3) / i(vp3))
-let r0 = min(r0, -i(vs4) / i(vp4))
-let r0 = min(r0, -i(vs5) / i(vp5))
-let r0 = min(r0, -i(vs6) / i(vp6))
-let r0 = min(r0, -i(vs7) / i(vp7))
-let r0 = min(r0, -i(vs8) / i(vp8))
-let r0 = min(r0, -i(vs9) / i(vp9))
-let r0 = min(r0, -i(vs10) / i(vp10))
-let r0 = min(r0, -i(vs11) / i(vp11))
-let r0 = min(r0, -i(vs12) / i(vp12))
-let r0 = min(r0, -i(vs13) / i(vp13))
-let r0 = min(r0, -i(vs14) / i(vp14))
-let r0 = min(r0, -i(vs15) / i(vp15))
+let r0 = i(v.xf0.vm1) / (i(v.xf0.vm1) + i(vst0))
+let r0 = min(r0, i(v.xf1.vm1) / (i(v.xf1.vm1) + i(vst1)))
+let r0 = min(r0, i(v.xf2.vm1) / (i(v.xf2.vm1) + i(vst2)))
+let r0 = min(r0, i(v.xf3.vm1) / (i(v.xf3.vm1) + i(vst3)))
+let r0 = min(r0, i(v.xf4.vm1) / (i(v.xf4.vm1) + i(vst4)))
+let r0 = min(r0, i(v.xf5.vm1) / (i(v.xf5.vm1) + i(vst5)))
+let r0 = min(r0, i(v.xf6.vm1) / (i(v.xf6.vm1) + i(vst6)))
+let r0 = min(r0, i(v.xf7.vm1) / (i(v.xf7.vm1) + i(vst7)))
+let r0 = min(r0, i(v.xf8.vm1) / (i(v.xf8.vm1) + i(vst8)))
+let r0 = min(r0, i(v.xf9.vm1) / (i(v.xf9.vm1) + i(vst9)))
+let r0 = min(r0, i(v.xf10.vm1) / (i(v.xf10.vm1) + i(vst10)))
+let r0 = min(r0, i(v.xf11.vm1) / (i(v.xf11.vm1) + i(vst11)))
+let r0 = min(r0, i(v.xf12.vm1) / (i(v.xf12.vm1) + i(vst12)))
+let r0 = min(r0, i(v.xf13.vm1) / (i(v.xf13.vm1) + i(vst13)))
+let r0 = min(r0, i(v.xf14.vm1) / (i(v.xf14.vm1) + i(vst14)))
+let r0 = min(r0, i(v.xf15.vm1) / (i(v.xf15.vm1) + i(vst15)))
 set ratio_ground = "$&r0"
 
 * and at VIDLE
 alter vgr dc = $&vi
 op
-let r = -i(vs0) / i(vp0)
-let r = min(r, -i(vs1) / i(vp1))
-let r = min(r, -i(vs2) / i(vp2))
-let r = min(r, -i(vs3) / i(vp3))
-let r = min(r, -i(vs4) / i(vp4))
-let r = min(r, -i(vs5) / i(vp5))
-let r = min(r, -i(vs6) / i(vp6))
-let r = min(r, -i(vs7) / i(vp7))
-let r = min(r, -i(vs8) / i(vp8))
-let r = min(r, -i(vs9) / i(vp9))
-let r = min(r, -i(vs10) / i(vp10))
-let r = min(r, -i(vs11) / i(vp11))
-let r = min(r, -i(vs12) / i(vp12))
-let r = min(r, -i(vs13) / i(vp13))
-let r = min(r, -i(vs14) / i(vp14))
-let r = min(r, -i(vs15) / i(vp15))
+let r = i(v.xf0.vm1) / (i(v.xf0.vm1) + i(vst0))
+let r = min(r, i(v.xf1.vm1) / (i(v.xf1.vm1) + i(vst1)))
+let r = min(r, i(v.xf2.vm1) / (i(v.xf2.vm1) + i(vst2)))
+let r = min(r, i(v.xf3.vm1) / (i(v.xf3.vm1) + i(vst3)))
+let r = min(r, i(v.xf4.vm1) / (i(v.xf4.vm1) + i(vst4)))
+let r = min(r, i(v.xf5.vm1) / (i(v.xf5.vm1) + i(vst5)))
+let r = min(r, i(v.xf6.vm1) / (i(v.xf6.vm1) + i(vst6)))
+let r = min(r, i(v.xf7.vm1) / (i(v.xf7.vm1) + i(vst7)))
+let r = min(r, i(v.xf8.vm1) / (i(v.xf8.vm1) + i(vst8)))
+let r = min(r, i(v.xf9.vm1) / (i(v.xf9.vm1) + i(vst9)))
+let r = min(r, i(v.xf10.vm1) / (i(v.xf10.vm1) + i(vst10)))
+let r = min(r, i(v.xf11.vm1) / (i(v.xf11.vm1) + i(vst11)))
+let r = min(r, i(v.xf12.vm1) / (i(v.xf12.vm1) + i(vst12)))
+let r = min(r, i(v.xf13.vm1) / (i(v.xf13.vm1) + i(vst13)))
+let r = min(r, i(v.xf14.vm1) / (i(v.xf14.vm1) + i(vst14)))
+let r = min(r, i(v.xf15.vm1) / (i(v.xf15.vm1) + i(vst15)))
 let ratio_log10 = log10(r)
 print ratio_log10
 let traffic_log10 = log10(3/7*r + 4/7*$ratio_ground)
