@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification and the
-locked limits, and a second reading of the plan added five cases (S1 to S5). R13 and R14 come
+locked limits, and a second reading of the plan added five cases (S1 to S5). R11 to R14 come
 from the review of the first cut, whose other findings are taken up with the corners. Each finding
 below gives the failing case, its severity, what was done, and the test or run that covers
 it. "Pending" means the covering bench is not built yet and the item is on the pending list.
@@ -84,6 +84,21 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
        minutes, against 30 and 240, 197 of them in the ten macro runs; open until the column
        has fewer devices (ci_cpu in the pending list).
      - CI wall time and each bench's minutes in the README.
+   * - R11
+     - Stored ones set standby at ff: 64 ones draw about 15 uA of 18.1 uA through M1 with its
+       gate at 0.155 VDD.
+     - serious
+     - Not mended. The split by supply is measured, and a bank of diode-connected M1
+       replicas fixes M1's current but not the hold ratio, so the fixed fraction stays for now.
+     - make standby-split at tt and ff; standby_hot (stretch) prints 17.5 uA.
+   * - R12
+     - M4's gate current lifts a stored zero at ss, and the hold fixture could not see it.
+     - serious
+     - M4 is the minimum 0.15/0.13 um, and the fixture counts every current into ST. hold_zero
+       at ss is met (124 mV). The ratio rows now miss at ss and sf, because the fixed idle level
+       is too low when cold; listed.
+     - hold_zero, hold_ratio and hold_traffic rows (hold bench, 30 samples a corner); make
+       hold-currents splits the currents by device.
    * - R13
      - A written one has no margin at ss: ST reaches only 0.54 V, the old M3 cannot pull STB
        down before RL falls, and every one of the checkerboard reads as zero.

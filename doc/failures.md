@@ -160,14 +160,40 @@ printed "XSPICE time is behind vtime" several times. A d_cosim output delay of 5
 the three. The 50 ps stand for the sequencer flops' clock to output, so every bench that runs
 the sequencer in d_cosim now uses it.
 
-**Traffic ratio at sf.** With ACC low for 3/7 of the time, the worst-of-16 ratio has mean - 3
-sigma of 0.25 decades at sf against 0.30. The idle level or the idle share must rise.
+**Every current into a stored zero.** A copy of the cell with zero-volt sources on each
+terminal at ST, in the hold deck's column at rest, splits the current by device (make
+hold-currents). At ss, 1.08 V and -20 C, M1 sinks 0.197 pA at the hold level of 2.6 mV.
+Against it stand M4's gate current (0.145 pA), M3's gate current (0.035 pA) and the M2 stack
+(0.017 pA), whose share is itself gate current from STB because its channel is shut. With ST
+at 150 mV the ratio is 18 with the present cell and 5.8 with the earlier M3 0.15/0.13 and M4
+0.3/0.13, against 181 for M1 over M2 alone. At sf and ff the M2 stack's channel dominates (50
+and 208 pA), and at fs the junction on ST is 12 % of the sources.
+
+**Hold ratio rows at ss and sf (open).** The hold fixture used to force ST to 150 mV on M1 and
+the M2 stack alone, so it could not see gate current. It now holds 16 whole copies of the
+cell and takes every source into ST from M1's current and the forcing source's. With it,
+hold_ratio at ss gives -0.17 decades (mean - 3 sigma) and hold_traffic -0.53 at ss and 0.16
+at sf, against 0.30 (hold bench, 30 samples a corner, 2026-12-24). The rows stay as they were
+and are listed. At ss the idle level must rise to about 196 mV, while at ff about 54 mV would
+do.
+
+**Replica bank for the idle level.** An idle level taken across diode-connected M1 replicas
+fixes M1's current, not the hold ratio, because the sources into ST are the M2 stack's
+leakage when hot and gate current when cold, and neither follows M1 (idle_level deck, nominal
+devices). At 1 nA a replica the ratio is 8.2 at ff and 20 at sf, and at 3 nA a replica the
+stored ones draw about 344 nA at tt, which with the ladder overruns the standby row. The bank
+current would have to follow the M2 stack's leakage, with a floor for cold. Not built.
 
 ## Standby
 
 **Standby at ff.** The standby bench gives 212 nA at tt (ladder 52 nA) but 17.5 uA at ff,
-1.32 V, 85 C, against the 2 uA stretch row. Nearly all of it is outside the ladder; the
-split between cells and periphery is not measured yet.
+1.32 V, 85 C, against the 2 uA stretch row. Split by supply with the resized cell (make
+standby-split, 2026-12-24, nominal devices), the 18.1 uA at ff is 16.7 uA in the cells, of
+which 64 stored ones draw about 15.0 uA through M1 with its gate at 205 mV. The rest is 0.76 uA
+in the write drivers and sense amplifiers, 0.27 uA in the row drivers and decoder, 0.26 uA in
+the six control buffers and 91 nA in the ladder. At tt the total is 220 nA, 146 nA of it in
+the cells. A fixed fraction of VDD is kept as the idle level for now, because the replica bank
+does not meet hold and standby together (above). Open.
 
 ## Benches and tools
 
