@@ -150,18 +150,22 @@ at least 3/7 of the time over back-to-back accesses, whatever the phase codes.
 |---|---|---|
 | M1 | NMOS 0.15/0.2 | access, between BL and ST; its leakage at VIDLE holds a zero |
 | M2 | two PMOS 0.15/0.13 in series | load of ST, gate STB |
-| M3 | NMOS 0.15/0.13 | driver of STB |
-| M4 | PMOS 0.3/0.13 | load of STB, in series with M5 |
+| M3 | NMOS 0.3/0.3 | driver of STB; long for its lower threshold, so a written one at 0.53 V trips it at ss |
+| M4 | PMOS 0.15/0.13 | load of STB, in series with M5; minimum, because its gate current lifts a stored zero when cold |
 | M5 | PMOS 0.3/0.13 | loop cut, off while RL is high |
 
 The cell's most important number is M2's off-current, because a zero holds only while M1 at
 the idle level sinks more than M2 sources. Measured by the leak bench (schematic, ST at
 150 mV), a single 0.15/0.13 um PMOS leaks 2.0 pA at tt, 27 C and 136 pA at sf, 1.08 V, 85 C;
 the stack leaks 0.65 pA and 48 pA. The idle level is 0.155 of VDD at the default trim code.
-The hold bench measures, for 16 M1 and M2 pairs per sample with ST forced to 150 mV, the
-worst ratio of M1's sink to M2's source, and the row hold_ratio keeps its log above log 2 at
-mean - 3 sigma. The same ratio averaged with the grounded word-line over the 4/7 of the time
-ACC may be high is the row hold_traffic. The level of a stored zero at rest (hold_zero) is the
+The hold bench measures, for 16 whole copies of the cell per sample with ST forced to 150 mV,
+the worst ratio of M1's sink to every other current into ST (the M2 stack, the gates of M3
+and M4, junctions), and the row hold_ratio keeps its log above log 2 at mean - 3 sigma. When
+cold, gate current is most of what reaches a stored zero (`make hold-currents` splits it by
+device at every corner). The same ratio averaged with the grounded word-line over the 4/7 of the time
+ACC may be high is the row hold_traffic. The write bench writes a one over a zero in row 0
+and a zero back over it at the default codes, and its rows hold STB (for the one) and ST (for
+the zero) below half of VDD when RL falls and the cut ends. The level of a stored zero at rest (hold_zero) is the
 operating point of the column with its drivers and ladder, which is the steady state that a
 long transient approaches. Under traffic, the hold_burst bench makes 200 back-to-back writes
 and reads of ones to row 0 of one column through the sequencer while fifteen rows hold zeros,
