@@ -1,4 +1,4 @@
-* sense amplifier alone: decision time, kickback, offset staircase, standby leakage
+* sense amplifier alone: decision time, kickback, gate lift, offset staircase, standby leakage
 .param period=2n
 .param nstair=40
 .param vstart={vdd/6-0.027}
@@ -34,7 +34,7 @@ xben en enin vdd 0 sg13g2_buf_2
 xsa bl vref en dout vddsa 0 sense_amp
 xload doutb dout vdd 0 sg13g2_inv_1
 
-.save v(vdd) v(en) v(bl) v(vref) v(dout) i(vddsa)
+.save v(vdd) v(en) v(bl) v(blsrc) v(vref) v(dout) v(xsa.g1) v(xsa.g2) i(vddsa)
 .tran 0.1n {tend}
 
 .control
@@ -45,6 +45,56 @@ let leak_na = -supply_a*1e9
 print leak_na
 set wr_singlescale
 set wr_vecnames
-wrdata sa_wave.txt v(vdd) v(en) v(bl) v(vref) v(dout)
+wrdata sa_wave.txt v(vdd) v(en) v(bl) v(vref) v(dout) v(xsa.g1) v(xsa.g2)
+set appendwrite
+
+* offset and switch drop from the staircase, on a 0.1 ns grid
+* Firings 4 to 42 are the staircase (nstair = 40). Firing j takes its input 0.9 ns into its
+* period, and its decision has settled 0.4 ns into the next.
+linearize v(vdd) v(bl) v(blsrc) v(vref) v(dout)
+let supply = v(vdd)[0]
+let low = -1
+let high = 1
+let drop = 0
+let j = 4
+while j lt 43
+  let input = v(bl)[20 * j + 9] - v(vref)[20 * j + 9]
+  let drop = drop + (v(bl)[20 * j + 9] - v(blsrc)[20 * j + 9]) / 39
+  if v(dout)[20 * j + 24] gt supply / 2
+    let high = min(high, input)
+  else
+    let low = max(low, input)
+  end
+  let j = j + 1
+end
+let offset = (low + high) / 2
+let reference = v(vref)[9]
+let above = reference + offset + 0.04
+let below = reference + offset - 0.04
+let up = above - drop
+let down = below - drop
+* plain variables outlive the plot, which the next run replaces
+set supply = $&supply
+set above = $&above
+set below = $&below
+set up = $&up
+set down = $&down
+
+* timed run: clear, then 40 mV above and 40 mV below the offset
+* The drop differs with the level, so two timed runs correct the levels of the third.
+alter @vpre[pulse] = [ $supply 0 0.5n 30p 30p 1.5n 2n 3 ]
+alter @ven[pulse] = [ 0 $supply 0.8n 30p 30p 1n 2n 3 ]
+repeat 2
+  alter @vbl[pwl] = [ 0 0.03 1.9n 0.03 2n $up 3.9n $up 4n $down ]
+  tran 0.1n 6n
+  linearize v(bl)
+  let up = $up + $above - v(bl)[29]
+  let down = $down + $below - v(bl)[49]
+  set up = $&up
+  set down = $&down
+end
+alter @vbl[pwl] = [ 0 0.03 1.9n 0.03 2n $up 3.9n $up 4n $down ]
+tran 0.1n 6n
+wrdata sa_wave.txt v(vdd) v(en) v(bl) v(vref) v(dout) v(xsa.g1) v(xsa.g2)
 .endc
 .end

@@ -7,6 +7,12 @@ import sys
 # widest bracket around an offset that the sense bench accepts, V
 RESOLUTION = 0.002
 
+# DOUT between these shares of VDD when SA_EN falls counts as undecided
+UNDECIDED = (0.2, 0.8)
+
+# input past the offset at which the block bench times a decision, V
+OVERDRIVE = 0.040
+
 
 class MeasureError(Exception):
     pass
@@ -73,9 +79,10 @@ def crossings(time, wave, level, rising):
     return found
 
 
-def firings(columns, enable, bitline, reference, output):
-    """One record per enable pulse: inputs at its rising edge, decision, delay and kickback."""
-    for name in (enable, bitline, reference, output, "time", "v(vdd)"):
+def firings(columns, enable, bitline, reference, output, gates=()):
+    """One record per enable pulse: inputs at its rising edge, decision, delay, kickback and
+    the largest rise of any sampled gate over the pulse."""
+    for name in (enable, bitline, reference, output, "time", "v(vdd)", *gates):
         if name not in columns:
             raise MeasureError(f"no column {name}")
     time = columns["time"]
@@ -90,12 +97,19 @@ def firings(columns, enable, bitline, reference, output):
         bl = value_at(time, columns[bitline], rise)
         ref = value_at(time, columns[reference], rise)
         before = value_at(time, columns[output], rise) > half
-        after = value_at(time, columns[output], fall) > half
+        level = value_at(time, columns[output], fall)
+        after = level > half
+        undecided = UNDECIDED[0] * 2 * half < level < UNDECIDED[1] * 2 * half
         edges = [t for t in crossings(time, columns[output], half, after) if rise < t <= fall]
         delay = edges[0] - rise if before != after and edges else None
         window = [v for t, v in zip(time, columns[bitline]) if rise <= t <= fall]
         kick = max((abs(v - bl) for v in window), default=0.0)
-        records.append({"bl": bl, "ref": ref, "one": after, "delay": delay, "kick": kick})
+        lift = 0.0
+        for gate in gates:
+            start = value_at(time, columns[gate], rise)
+            lift = max([lift] + [v - start for t, v in zip(time, columns[gate]) if rise <= t <= fall])
+        records.append({"bl": bl, "ref": ref, "one": after, "delay": delay, "kick": kick,
+                        "lift": lift, "undecided": undecided})
     return records
 
 
@@ -130,9 +144,10 @@ def search_offset(records, resolution):
     return (below + above) / 2
 
 
-def block_figures(records):
+def block_figures(records, timed=None):
     """sa_block: firing 0 clears DOUT, firing 1 reads a one, firing 2 a zero, firing 3 brings
-    the bitline onto the staircase, and the rest are the staircase."""
+    the bitline onto the staircase, and the rest are the staircase. The timed run, where
+    there is one, clears DOUT and then fires about OVERDRIVE above and below the offset."""
     if len(records) < 7:
         raise MeasureError(f"{len(records)} firings, expected at least 7")
     one, zero = records[1], records[2]
@@ -140,13 +155,33 @@ def block_figures(records):
         raise MeasureError("wrong decision on the one or zero firing")
     if one["delay"] is None or zero["delay"] is None:
         raise MeasureError("DOUT did not move on the one or zero firing")
-    return {
+    offset = staircase_offset(records[4:])
+    figures = {
         "delay_one_ps": one["delay"] * 1e12,
         "delay_zero_ps": zero["delay"] * 1e12,
         "kick_one_mv": one["kick"] * 1e3,
         "kick_zero_mv": zero["kick"] * 1e3,
-        "offset_mv": staircase_offset(records[4:]) * 1e3,
+        "lift_one_mv": one["lift"] * 1e3,
+        "lift_zero_mv": zero["lift"] * 1e3,
+        "offset_mv": offset * 1e3,
     }
+    if timed is None:
+        return figures
+    if len(timed) != 3:
+        raise MeasureError(f"timed run: {len(timed)} firings, expected 3")
+    rise, fall = timed[1], timed[2]
+    for name, record, want in (("rise", rise, True), ("fall", fall, False)):
+        past = (record["bl"] - record["ref"] - offset) * (1 if want else -1)
+        if abs(past - OVERDRIVE) > OVERDRIVE / 4:
+            raise MeasureError(f"timed {name} firing {past * 1e3:.1f} mV past the offset")
+        if record["one"] != want or record["delay"] is None:
+            raise MeasureError(f"timed {name} firing not decided when SA_EN fell")
+        figures[f"decision_{name}_ps"] = record["delay"] * 1e12
+        figures[f"past_offset_{name}_mv"] = past * 1e3
+    figures["decision_ps"] = max(rise["delay"], fall["delay"]) * 1e12
+    figures["kick_mv"] = max(r["kick"] for r in [one, zero, *timed[1:]]) * 1e3
+    figures["lift_mv"] = max(r["lift"] for r in [one, zero, *timed[1:]]) * 1e3
+    return figures
 
 
 def margin_figures(one, zero, search_one, search_zero):
@@ -165,6 +200,7 @@ def margin_figures(one, zero, search_one, search_zero):
         "offset_one_mv": offset_one * 1e3,
         "offset_zero_mv": offset_zero * 1e3,
         "read_errors": int(not one["one"]) + int(zero["one"]),
+        "undecided": sum(r["undecided"] for r in [one, zero, *search_one, *search_zero]),
     }
 
 
@@ -189,8 +225,12 @@ def main(argv):
     mode, path = argv
     try:
         if mode == "block":
-            records = firings(read_table(path), "v(en)", "v(bl)", "v(vref)", "v(dout)")
-            figures = block_figures(records)
+            tables = read_tables(path)
+            if len(tables) != 2:
+                raise MeasureError(f"{path}: {len(tables)} tables, expected the staircase and the timed run")
+            gates = ("v(xsa.g1)", "v(xsa.g2)")
+            records, timed = (firings(t, "v(en)", "v(bl)", "v(vref)", "v(dout)", gates) for t in tables)
+            figures = block_figures(records, timed)
         else:
             figures = sense_figures(read_tables(path))
     except (OSError, MeasureError) as error:

@@ -68,6 +68,39 @@ def records(rows, bitline="v(bl)", output="v(dout)"):
     return sense_post.firings(columns, "v(en)", bitline, "v(vref)", output)
 
 
+BLOCK_NAMES = ("time", "v(vdd)", "v(en)", "v(bl)", "v(vref)", "v(dout)", "v(xsa.g1)", "v(xsa.g2)")
+
+# the block bench's firings: clear, one, zero, settle, then a 2 mV staircase
+STAIRCASE = [-0.17, 0.2, -0.17, 0.1] + [-0.02 + 0.002 * k for k in range(20)]
+
+# its timed run: clear, then 40 mV above and below an offset of 3 mV
+TIMED = [-0.17, 0.043, -0.037]
+
+
+def with_gates(rows, lift=0.0):
+    """Gate columns: G1 follows BL and rises by lift while SA_EN is high, G2 sits at VREF."""
+    return [row + (row[3] + (lift if row[2] > VDD / 2 else 0.0), row[4]) for row in rows]
+
+
+def block_file(runs, lift=0.0):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+    for rows in runs:
+        handle.write(" ".join(BLOCK_NAMES) + "\n")
+        for row in with_gates(rows, lift):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    handle.close()
+    return handle.name
+
+
+def block_records(rows, lift=0.0):
+    path = block_file([rows], lift)
+    try:
+        columns = sense_post.read_table(path)
+    finally:
+        os.unlink(path)
+    return sense_post.firings(columns, "v(en)", "v(bl)", "v(vref)", "v(dout)", ("v(xsa.g1)", "v(xsa.g2)"))
+
+
 SENSE_NAMES = ("time", "v(vdd)", "v(en)", "v(bla)", "v(blb)", "v(vref)", "v(douta)", "v(doutb)")
 
 
@@ -223,6 +256,43 @@ class Firing(unittest.TestCase):
         self.assertAlmostEqual(figures["kick_one_mv"], 5, delta=0.1)
         self.assertAlmostEqual(figures["offset_mv"], 3, delta=1.1)
 
+    def test_gate_lift(self):
+        fired = block_records(bench([0.2, -0.2], 0.0), lift=0.023)
+        self.assertAlmostEqual(fired[0]["lift"], 0.023, delta=1e-4)
+        self.assertAlmostEqual(block_records(bench([0.2, -0.2], 0.0))[1]["lift"], 0.0, delta=1e-6)
+
+    def test_timed_decisions(self):
+        staircase = block_records(bench(STAIRCASE, 0.003))
+        timed = block_records(bench(TIMED, 0.003, delay=400e-12, kick=0.006), lift=0.012)
+        figures = sense_post.block_figures(staircase, timed)
+        self.assertAlmostEqual(figures["decision_rise_ps"], 410, delta=6)
+        self.assertAlmostEqual(figures["decision_fall_ps"], 410, delta=6)
+        self.assertAlmostEqual(figures["past_offset_rise_mv"], 40, delta=1.1)
+        self.assertAlmostEqual(figures["past_offset_fall_mv"], 40, delta=1.1)
+        self.assertAlmostEqual(figures["kick_mv"], 6, delta=0.1)
+        self.assertAlmostEqual(figures["lift_mv"], 12, delta=0.1)
+
+    def test_slower_direction_sets_the_decision_time(self):
+        staircase = block_records(bench(STAIRCASE, 0.003))
+        slow_fall = block_records(bench(TIMED[:2], 0.003, delay=300e-12)) + \
+            block_records(bench([0.2, -0.037], 0.003, delay=600e-12))[1:]
+        self.assertAlmostEqual(sense_post.block_figures(staircase, slow_fall)["decision_ps"], 610, delta=6)
+        slow_rise = block_records(bench(TIMED[:2], 0.003, delay=600e-12)) + \
+            block_records(bench([0.2, -0.037], 0.003, delay=300e-12))[1:]
+        self.assertAlmostEqual(sense_post.block_figures(staircase, slow_rise)["decision_ps"], 610, delta=6)
+
+    def test_timed_firing_off_its_overdrive_fails(self):
+        staircase = block_records(bench(STAIRCASE, 0.003))
+        timed = block_records(bench([-0.17, 0.023, -0.037], 0.003))
+        with self.assertRaises(sense_post.MeasureError):
+            sense_post.block_figures(staircase, timed)
+
+    def test_timed_firing_undecided_fails(self):
+        staircase = block_records(bench(STAIRCASE, 0.003))
+        timed = block_records(bench(TIMED, 0.003, delay=1.2e-9))
+        with self.assertRaises(sense_post.MeasureError):
+            sense_post.block_figures(staircase, timed)
+
 
 class Margin(unittest.TestCase):
     def test_worse_gap_sets_the_margin_in_both_orders(self):
@@ -246,6 +316,14 @@ class Margin(unittest.TestCase):
         self.assertAlmostEqual(figures["offset_mv"], 9.3, delta=0.7)
         figures = sense_figures(sense_runs(0.3, -0.3, -0.0031, 0.0093))
         self.assertAlmostEqual(figures["offset_mv"], 9.3, delta=0.7)
+
+    def test_undecided_firings_are_counted(self):
+        tables = sense_runs(0.3, -0.1, 0.004, -0.008)
+        self.assertEqual(sense_figures(tables)["undecided"], 0)
+        for index in (2, 5):
+            tables[index] = [row[:6] + ((0.6 if row[6] > VDD / 2 else 0.4) * VDD,) + row[7:]
+                             for row in tables[index]]
+        self.assertEqual(sense_figures(tables)["undecided"], 2)
 
     def test_wrong_reads_are_counted(self):
         self.assertEqual(sense_figures(sense_runs(-0.1, -0.1, 0.004, -0.008))["read_errors"], 1)
@@ -339,28 +417,23 @@ class Inputs(unittest.TestCase):
         self.assertEqual(result.stdout, "")
         self.assertIn("outside the searched range", result.stderr)
 
-    def test_two_tables_fail_the_block_post(self):
-        levels = [-0.17, 0.2, -0.17, 0.1] + [-0.02 + 0.002 * k for k in range(20)]
-        path = table(bench(levels, 0.003))
-        with open(path) as handle:
-            text = handle.read()
-        with open(path, "w") as handle:
-            handle.write(text + text)
+    def test_one_table_fails_the_block_post(self):
+        path = table(bench(STAIRCASE, 0.003))
         try:
             self.assertEqual(self.run_post(path).returncode, 1)
         finally:
             os.unlink(path)
 
     def test_good_file_prints_figures(self):
-        levels = [-0.17, 0.2, -0.17, 0.1] + [-0.02 + 0.002 * k for k in range(20)]
-        path = table(bench(levels, 0.003))
+        path = block_file([bench(STAIRCASE, 0.003), bench(TIMED, 0.003, delay=400e-12)])
         try:
             result = self.run_post(path)
         finally:
             os.unlink(path)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("offset_mv = ", result.stdout)
-
+        self.assertRegex(result.stdout, r"decision_ps = 4[01]\d\.")
+        self.assertIn("lift_mv = ", result.stdout)
 
 if __name__ == "__main__":
     unittest.main()
