@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification and the
-locked limits, and a second reading of the plan added five cases (S1 to S5). R11 to R14 come
+locked limits, and a second reading of the plan added five cases (S1 to S5). R11 to R15 come
 from the review of the first cut, whose other findings are taken up with the corners. Each finding
 below gives the failing case, its severity, what was done, and the test or run that covers
 it. "Pending" means the covering bench is not built yet and the item is on the pending list.
@@ -115,6 +115,16 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
        fails a sample whose offset lies outside that range.
      - sense_margin row, 30 samples a corner; tests of the post script with offsets of both
        signs and garbled input.
+   * - R15
+     - The two-tail amplifier's tail lifts the sampled inputs by 181 to 396 mV, by an amount
+       that depends on the data, and the StrongARM that the specification names was replaced
+       without review.
+     - serious
+     - Not mended. Three StrongARM attempts failed (the last decides in 874 ps at ss and lifts
+       the gates by under 1 mV, but its PMOS inputs near ground give an offset sigma of 19 to
+       30 mV), so the two-tail latch is kept and listed.
+     - sa_decision and sa_kickback rows at every corner (sa bench); sense_margin with 30
+       samples a corner; sense_amp_topology in the pending list.
    * - S1
      - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
        rarely contain a 1.6% cell.

@@ -19,7 +19,7 @@ access device, whose word-line rests at a raised idle level (VIDLE) instead of g
                                |WL[15:0] RL[15:0]                        |
                                v                                         |
         column x16: [ 16 cells on BL ] [ discharge switch + write driver ]
-                    [ single-ended StrongARM + SR latch ] <--------------+
+                    [ sampled two-tail latch + SR latch ] <--------------+
                                |
                              DOUT[15:0]
 ```

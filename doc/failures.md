@@ -124,6 +124,31 @@ search firings at ss, 20 of 420 at sf), and DOUT may then settle the other way. 
 takes the decision at the fall of SA_EN. How the macro captures DOUT has not been checked
 against this.
 
+**StrongARM clocked at the NMOS foot decided on its loads.** A StrongARM with its PMOS inputs on
+VDD, outputs precharged to VDD and the clock switch at the NMOS foot lets both outputs fall
+together through the latch NMOS, and the inputs carry current only once the latch PMOS turn
+on. At ss a one (BL 0.27 V against 0.18 V) read as a zero, and the same output fell first in
+every firing, set by the state-dependent load of the set-reset latch. The clock switch was
+moved into each input drain, and the switch drains and outputs are reset to ground.
+
+**StrongARM slow at ss.** With a three-stage enable and a NOR set-reset latch, decisions at ss
+took 850 to 1100 ps for 90 to 160 mV of input. A one-stage enable, a 0.6/0.6 um latch NMOS
+(wider was slower) and set NMOS with a keeper brought it to 874 ps at 33 mV past the offset.
+
+**StrongARM offset too wide (open).** BL and VREF sit near ground, so the PMOS inputs run at
+about 0.5 V of overdrive, and a 10 % width step on one input moved the offset by 42 mV at tt
+(8 mV for a latch PMOS, 6 mV for a latch NMOS). The sense bench gave an offset sigma of 18.6 mV
+at ss and 29.6 mV at sf (sense margins 131 and 113 mV), and 2 to 4 samples of 30 fell outside
+the 64 mV search at tt, ff and fs. Longer inputs (2/0.6 um) were worse, because the lower
+threshold raises the overdrive. After these three attempts the two-tail latch is kept (41 MOS,
+sigma 7.6 mV at ss). A StrongARM needs its inputs at a lower overdrive, for example behind a
+level shift. The 27-device version is kept in the project's history.
+
+**Kickback at ff (open).** The sa bench now prints the decision time 40 mV past the
+amplifier's own offset (270 ps at ff to 519 ps at ss), the largest step on the floating
+bitline and the rise of the sampled gates (181 to 396 mV), each at every corner. The step on a
+zero read is 21.1 mV at ff against 15 mV (sa bench, nominal, 2026-12-24).
+
 ## Macro at ss
 
 **Ones read as zeros at ss.** In the CI run of 2026-12-24 the checkerboard gave 0 wrong bits
