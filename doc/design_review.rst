@@ -80,8 +80,8 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
        adds no analog breakpoints, and ngspice keeps its normal truncation tolerance with
        d_cosim (xtrtol=7). The macro decks use trapezoidal integration, the hold bench takes
        an operating point instead of a 10 ms transient, and the sense bench bisects the offset
-       in short runs. The CI run of 2026-12-24 at 17:39 still took 40.3 minutes and 272 CPU
-       minutes, against 30 and 240, 197 of them in the ten macro runs; open until the column
+       in short runs. The CI run of 2026-12-24 at 21:29 still took 41.4 minutes and 276 CPU
+       minutes, against 30 and 240, 197 of them in the ten macro runs. Open until the column
        has fewer devices (ci_cpu in the pending list).
      - CI wall time and each bench's minutes in the README.
    * - R11

@@ -27,21 +27,21 @@ access device, whose word-line rests at a raised idle level (VIDLE) instead of g
 ## Results
 
 Every figure below comes from the schematic (no part of the macro is drawn yet). Figures
-named "CI" come from the CI run on a clean clone of 2026-12-24 at 17:39, and the others from
-`signoff sim` runs of one bench at one corner made on 2026-12-23 and 2026-12-24. Mismatch
-figures use 30 fixed-seed samples a corner.
+named "CI" come from the CI run on a clean clone of 2026-12-24 at 21:29, and the others from
+`signoff sim` runs of one bench at one corner made on 2026-12-24. Mismatch figures use 30
+fixed-seed samples a corner.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
 | function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits | tt | macro, CI | met |
-| checkerboard (and checkerboard_schematic) | 0 bits | 0 at tt, ff, sf, fs; 256 at ss | all | macro and macro_schematic, CI | missed at ss |
-| read_cycle, clock edge to latched data | 8 ns at ss | 6.47 ns at tt; at ss the ones read as zero and the figure is withheld | ss | read, CI (tt from `signoff sim`) | missed |
-| sense_margin, mean - 3 sigma | 40 mV | 197 (tt), 172 (ss), 215 (ff), 175 (sf), 218 (fs) mV | all | sense, 30 samples a corner, on its own 16-cell bitlines, CI | met on the schematic; the column is not drawn |
-| hold_zero, mean + 3 sigma | 150 mV | 1.0 (tt), 320 (ss), 2.8 (ff), 7.9 (sf), 1.0 (fs) mV | all | hold, CI | missed at ss |
+| checkerboard (and checkerboard_schematic) | 0 bits | 0 bits at every corner | all | macro and macro_schematic, CI | met on the schematic; the column is not drawn |
+| read_cycle, clock edge to latched data | 8 ns | 6.74 ns | ss | read, CI | met on the schematic |
+| sense_margin, mean - 3 sigma | 40 mV | 197 (tt), 173 (ss), 214 (ff), 175 (sf), 218 (fs) mV | all | sense, on its own 16-cell bitlines, CI | met on the schematic |
+| hold_zero, mean + 3 sigma | 150 mV | 0.5 (tt), 124 (ss), 2.7 (ff), 7.3 (sf), 1.0 (fs) mV | all | hold, CI | met |
 | hold_one | every sample | every sample | all | hold, CI | met |
-| standby, 75% zeros, ladder included | 400 nA | 212 nA | tt | standby, CI | met |
-| standby_hot (stretch) | 2 uA | 17.5 uA | ff | standby, CI | missed |
-| energy per access, two reads per write | 3 pJ | 3.88 pJ (sequencer 2.35 pJ) | tt | energy, CI | missed |
+| standby, 75% zeros, ladder included | 400 nA | 220 nA | tt | standby, CI | met |
+| standby_hot (stretch) | 2 uA | 18.1 uA | ff | standby, CI | missed |
+| energy per access, two reads per write | 3 pJ | 3.89 pJ (sequencer 2.35 pJ) | tt | energy, CI | missed |
 | ladder_current | 100 nA | 33.8 to 91.5 nA (91.5 at ff) | all | ladder, CI | met |
 | idle_buffer_stability, phase margin | 60 deg | 66 to 74 deg | all | idlebuf, CI | met |
 | idle_buffer_startup | 5 mV | 1.5 to 2.7 mV | all | idlebuf, CI | met |
@@ -51,17 +51,26 @@ figures use 30 fixed-seed samples a corner.
 | sequencer_slack_slow | 0 ns | -0.48 ns | slow library | seqflow, CI | missed |
 | sequencer_slack_fast | 0 ns | +0.18 ns | fast library | seqflow, CI | met |
 | model_agreement | 10% | no model yet | - | - | open |
-| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 0.61 (sf), 0.92 (ss), 1.96 (ff), 2.15 (tt), 3.14 (fs) | all | hold, CI | met |
-| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 0.25 (sf), 0.56 (ss), 1.60 (ff), 1.79 (tt), 2.78 (fs) | all | hold, CI | missed at sf |
-| hold_burst (project), highest stored zero of 15 rows after 200 writes and reads of ones to another row | 150 mV | 20.1 (sf), 0.7 (fs), 0.4 (ff) mV; 18.6 at tt | sf, fs, ff | hold_burst, nominal devices, CI (tt from `signoff sim`) | met |
-| hold_burst_peak (project), the same at any time in the burst | 150 mV | 31.6 (sf), 70.9 (fs), 93.7 (ff) mV | sf, fs, ff | hold_burst, CI | met |
+| write_one (project), STB when the cut ends, mean + 3 sigma | 0.5 of VDD | 0.006 | ss | write, CI | met |
+| write_zero (project), ST of a written zero when the cut ends | 0.5 of VDD | 0.13 | ss | write, CI | met |
+| write_errors (project) | 0 | 0 | all | write, CI | met |
+| sa_decision (project), 40 mV past the offset | 1000 ps | 270 (ff) to 519 (ss) ps | all | sa, CI | met |
+| sa_kickback (project) | 15 mV | 6.8 (ss) to 21.1 (ff) mV | all | sa, CI | missed at ff |
+| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 1.75 (tt), -0.17 (ss), 1.88 (ff), 0.52 (sf), 2.91 (fs) | all | hold, CI | missed at ss |
+| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 1.38 (tt), -0.53 (ss), 1.51 (ff), 0.16 (sf), 2.55 (fs) | all | hold, CI | missed at ss and sf |
+| hold_burst (project), highest stored zero of 15 rows after 200 writes and reads of ones to another row | 150 mV | 19.7 (sf), 0.9 (fs), 0.4 (ff) mV | sf, fs, ff | hold_burst, nominal devices, CI | met |
+| hold_burst_peak (project), the same at any time in the burst | 150 mV | 30.7 (sf), 68.4 (fs), 92.2 (ff) mV | sf, fs, ff | hold_burst, CI | met |
 | hold_burst_read (project), read-back after the burst | 0 bits | 0 | sf, fs, ff | hold_burst, CI | met |
-| hold_burst_longest (project), hold_burst at codes 0, 0, 7, 3 | 150 mV | 9.7 mV | sf | hold_burst, CI | met |
-| idle_sag (project) | 10 mV | 10.2 (ff) to 12.3 (ss) mV, 11.3 at tt | all | macro, CI | missed |
+| hold_burst_longest (project), hold_burst at codes 0, 0, 7, 3 | 150 mV | 8.8 mV | sf | hold_burst, CI | met |
+| idle_sag (project) | 10 mV | 11.3 (tt), 12.5 (ss), 10.2 (ff), 11.1 (sf), 11.2 (fs) mV | all | macro, CI | missed |
 
-The hold_burst rows run nominal devices in CI. Their 30-sample runs are not made yet and are
-listed in signoff/pending. A write of ones lifts the stored zeros of its column for a moment
-(the peaks above), which is open and listed too.
+The hold ratio rows count every current into a stored zero since this run, gate current
+included, and now miss where they passed before (at ss), because the fixed idle level is too
+low when cold. The hold_burst rows run nominal devices in CI. Their 30-sample runs are not made
+yet and are listed in signoff/pending. A write of ones lifts the stored zeros of its column for
+a moment (the peaks above), which is open and listed too. The sense amplifier is a two-tail
+latch with sampled inputs rather than the StrongARM that the specification names, and is
+listed as well.
 
 The cell's load PMOS leaks 2.0 pA at tt, 27 C and 136 pA at sf, 1.08 V, 85 C as a single
 0.15/0.13 um device, and 0.65 pA and 48 pA as the two-device stack that the cell uses (leak
@@ -73,31 +82,32 @@ prints first.
 
 ### Simulation time
 
-Minutes of each bench's runs in the CI run of 2026-12-24 at 17:39 on a clean clone (8 cores,
+Minutes of each bench's runs in the CI run of 2026-12-24 at 21:29 on a clean clone (8 cores,
 every run on one ngspice thread, read with the shared bench-times tool from the run folders'
 times; runs that shared the cores ran slower than alone):
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| macro (64 accesses, 579 ns) | 5 corners | 18.8 (ss) to 20.1 (tt, fs) | 98.3 |
-| macro_schematic (the same deck, column schematic forced) | 5 corners | 18.7 (ss) to 20.3 (fs) | 98.8 |
+| macro (64 accesses, 579 ns) | 5 corners | 18.8 to 20.5 | 98.0 |
+| macro_schematic (the same deck, column schematic forced) | 5 corners | 18.8 to 20.9 | 99.0 |
 | sense | 30 samples at 5 corners | about 0.14 | 21.1 |
-| hold_burst (200 accesses, then read-back) | sf, fs, ff, and sf at codes 0 0 7 3 | 4.1 to 5.4 | 18.4 |
-| energy | tt | 12.4 | 12.4 |
-| hold | 30 samples at 5 corners | about 0.06 | 8.7 |
-| standby | tt, ff | 3.1, 2.7 | 5.8 |
-| read | ss | 5.8 | 5.8 |
+| hold_burst (200 accesses, then read-back) | sf, fs, ff, and sf at codes 0 0 7 3 | 4.2 to 5.4 | 18.9 |
+| energy | tt | 13.1 | 13.1 |
+| hold | 30 samples at 5 corners | about 0.06 | 8.4 |
+| standby | tt, ff | 3.0, 2.7 | 5.7 |
+| read | ss | 5.7 | 5.7 |
+| write | 30 samples at ss, nominal at 5 corners | about 0.07 | 2.5 |
 | seqflow | 1 | 1.9 | 1.9 |
-| idlebuf, ladder, sequencer | 11 | under 0.1 | 1.0 |
+| sa | 5 corners | about 0.2 | 1.1 |
+| idlebuf, ladder, sequencer | 11 | under 0.1 | 0.8 |
 
-The run took 40.3 minutes of wall time and 272 CPU minutes in all, against the 30 minutes
+The run took 41.4 minutes of wall time and 276 CPU minutes in all, against the 30 minutes
 aimed at and the 240 CPU minutes allowed; it is over both, and listed as ci_cpu in
-signoff/pending. The ten macro runs take 197 of the 272 minutes. Alone on the machine, the
+signoff/pending. The ten macro runs take 197 of the 276 minutes. Alone on the machine, the
 macro at tt takes 18.7 CPU minutes (the deck that signoff wrote for tt, run by ngspice by hand
-on 2026-12-24 beside one other run): 48,700 Newton
-iterations at about 21 ms each, 92 % of it in the evaluation of its 3,240 PSP devices. The
-settings tried against it, and why none cut more than a fifth, are in the design failure
-notes (Design failures, Benches and tools).
+on 2026-12-24 beside one other run): 48,700 Newton iterations at about 21 ms each, 92 % of it
+in the evaluation of its 3,240 PSP devices. The settings tried against it, and why none cut
+more than a fifth, are in the design failure notes (Design failures, Benches and tools).
 
 ## Commands
 

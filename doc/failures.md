@@ -211,7 +211,7 @@ current would have to follow the M2 stack's leakage, with a floor for cold. Not 
 
 ## Standby
 
-**Standby at ff.** The standby bench gives 212 nA at tt (ladder 52 nA) but 17.5 uA at ff,
+**Standby at ff.** The standby bench gave 212 nA at tt (ladder 52 nA) but 17.5 uA at ff,
 1.32 V, 85 C, against the 2 uA stretch row. Split by supply with the resized cell (make
 standby-split, 2026-12-24, nominal devices), the 18.1 uA at ff is 16.7 uA in the cells, of
 which 64 stored ones draw about 15.0 uA through M1 with its gate at 205 mV. The rest is 0.76 uA
@@ -274,7 +274,8 @@ tolerance (2,064), slower or faster edges of the digital-to-analog bridges (2,01
 2,207 at 20 ps), a co-simulation delay of 150 or 200 ps (2,052 and 2,031). None saves more
 than 6 %. Earlier attempts (a 1 ns step limit, no operating-point iteration, a combinational
 requester) saved nothing. The cut has to come from fewer devices in the column; it is open
-and listed as ci_cpu.
+and listed as ci_cpu. The CI run of 2026-12-24 at 21:29, with the write and sa rows added,
+took 41.4 minutes and 276 CPU minutes.
 
 Trapezoidal integration did not suit the sense bench: one sample at sf then bracketed its
 offset only to 2.03 mV, so that bench stays on gear.
