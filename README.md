@@ -188,7 +188,7 @@ and then reads them back.
 | ip/ | one block a file: bitcell, decoder, wl_driver (with the shared wl_rails), rl_driver, write_driver, sense_amp, ladder, idle_buffer; column.sp and rumzo.sp are typed out by scripts/netlists.tcl |
 | rtl/ | the sequencer and its d_cosim top |
 | benches/ | ngspice decks, the bench requester and the logic testbenches |
-| scripts/ | netlist generator, sequencer synthesis, logic bench and flow scripts, the command bench of macro_schematic |
+| scripts/ | netlist generator, sequencer synthesis, logic bench and flow scripts, the command bench of macro_schematic, and the runners of `make hold-currents` and `make standby-split` |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the project's own tests (`tclsh tests/run.tcl`) |
 | doc/ | the design review table and the design failures met |
