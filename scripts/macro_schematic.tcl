@@ -20,7 +20,7 @@ set deck [file join $dir macro_schematic.sp]
 set out [open $deck w]
 puts $out "* Rumzo macro, column schematic forced"
 puts $out ".include $env(SIGNOFF_HEADER)"
-puts $out ".include $root/ip/column.sp"
+puts $out ".include $root/ip/column_schematic.sp"
 puts $out ".include $env(SIGNOFF_NETLIST)"
 puts $out ".include $root/ip/rumzo.sp"
 puts $out [join $body "\n"]

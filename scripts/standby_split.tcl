@@ -50,7 +50,7 @@ proc convert {in out subckt pins} {
 }
 
 file mkdir $build
-convert ip/column.sp $build/column_split.sp column "VDD_CELL VDD_COLUMN"
+convert ip/column_schematic.sp $build/column_split.sp column "VDD_CELL VDD_COLUMN"
 convert ip/rumzo.sp $build/rumzo_split.sp rumzo "VDD_CELL VDD_ROW VDD_COLUMN VDD_LADDER VDD_KIT"
 
 # The deck is not a sign-off bench, so it runs from a configuration of its own.
