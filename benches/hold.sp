@@ -282,7 +282,9 @@ let zero_mv = 1000*zero
 let one_holds = ok
 let vidle_mv = 1000*vi
 let vref_mv = 1000*v(vref)
-print zero_mv one_holds vidle_mv vref_mv
+* the default code's tap sits 155 rungs of 1000 up the string
+let vidle_error_mv = 1000*abs(0.155*v(vdd) - vi)
+print zero_mv one_holds vidle_mv vref_mv vidle_error_mv
 
 * hold ratio, M1's gate at ground
 let r0 = i(v.xf0.vm1) / (i(v.xf0.vm1) + i(vst0))
