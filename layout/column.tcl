@@ -80,8 +80,8 @@ proc col::xy {pads name} { return [dict get $pads $name] }
 # Metal1 at the top with a well tie, WL and RL on Metal3 across, BL on Metal2 at x = 0.98,
 # VDD and VSS on Metal2 at the left and right edges so that stacked cells join their rails.
 #---------------------------------------------------------------------------------------------
-# The write driver, one row of twelve devices, sets the column's width.
-set ::col::col_w 20.4
+# The write driver, two rows of six devices and their links, sets the column's width.
+set ::col::col_w 13.5
 set ::col::bit_w $::col::col_w
 set ::col::bit_h 4.0
 set ::col::bl_x 0.98
@@ -189,15 +189,25 @@ proc col::draw_bitcell {} {
 }
 
 #---------------------------------------------------------------------------------------------
-# write_driver: the column's width x 7.4 um. One row of devices at y = 1.3, NMOS on the left over
-# a VSS rail, PMOS on the right over a VDD rail in a well. Above them a channel of Metal3 tracks,
-# one per net; each contact or gate reaches its track on Metal2 at an x of its own.
+# write_driver: the column's width x 13.7 um. NMOS in a row over the VSS rail (y = 1.3), a
+# channel of Metal3 tracks above them, then the VDD rail and the PMOS row (y = 8.1) with its own
+# channel above. Each contact or gate reaches its channel's track on Metal2 at an x of its own
+# (a gate through a Metal1 jog to a via 0.75 um right of it); nets of both rows join on Metal2
+# links in the gaps between the devices, which sit at the same x in both rows.
 #---------------------------------------------------------------------------------------------
-set ::col::wd_h 7.4
-set ::col::wd_tracks {WR_EN DIN BL_FLOAT NA UPB UP NO DNG BL}
+set ::col::wd_h 13.7
+set ::col::wd_pitch 1.94
+set ::col::wd_x0 1.8
+set ::col::wd_rows {
+    n {y 1.3  rail 0.3 jog 2.4 t0 2.9 tracks {WR_EN DIN BL_FLOAT NA UPB UP DNG BL}}
+    p {y 8.1  rail 7.1 jog 9.2 t0 9.7 tracks {UPB UP DNG BL NO WR_EN DIN BL_FLOAT}}
+}
+# the links, one per gap (the last right of the sixth device); BL is the through line at bl_x
+set ::col::wd_links {WR_EN DIN BL_FLOAT UPB UP DNG}
 
-proc col::track_y {net} {
-    return [expr {2.9 + 0.5*[lsearch $::col::wd_tracks $net]}]
+proc col::track_y {row net} {
+    set r [dict get $::col::wd_rows $row]
+    return [expr {[dict get $r t0] + 0.5*[lsearch [dict get $r tracks] $net]}]
 }
 
 proc col::draw_write_driver {} {
@@ -206,90 +216,102 @@ proc col::draw_write_driver {} {
     cellname create write_driver
     load write_driver
     set ::col::cell write_driver
-    set yd 1.3
-    set yj 2.4
-    # name model w L R G: the rail net, if any, is on R
+    # row name model w L R G: the rail net, if any, is on R
     set devices {
-        na  sg13_lv_nmos 0.3  UPB NA  WR_EN
-        nb  sg13_lv_nmos 0.3  NA  VSS DIN
-        ni  sg13_lv_nmos 0.15 UP  VSS UPB
-        nc  sg13_lv_nmos 0.3  DNG VSS BL_FLOAT
-        nd  sg13_lv_nmos 0.3  DNG VSS UP
-        dis sg13_lv_nmos 0.6  BL  VSS DNG
-        pa  sg13_lv_pmos 0.3  UPB VDD WR_EN
-        pb  sg13_lv_pmos 0.3  UPB VDD DIN
-        pi  sg13_lv_pmos 0.3  UP  VDD UPB
-        pc  sg13_lv_pmos 0.6  NO  VDD BL_FLOAT
-        pd  sg13_lv_pmos 0.6  DNG NO  UP
-        pu  sg13_lv_pmos 1.0  BL  VDD UPB
+        n na  sg13_lv_nmos 0.3  UPB NA  WR_EN
+        n nb  sg13_lv_nmos 0.3  NA  VSS DIN
+        n ni  sg13_lv_nmos 0.15 UP  VSS UPB
+        n nc  sg13_lv_nmos 0.3  DNG VSS BL_FLOAT
+        n nd  sg13_lv_nmos 0.3  DNG VSS UP
+        n dis sg13_lv_nmos 0.6  BL  VSS DNG
+        p pa  sg13_lv_pmos 0.3  UPB VDD WR_EN
+        p pb  sg13_lv_pmos 0.3  UPB VDD DIN
+        p pi  sg13_lv_pmos 0.3  UP  VDD UPB
+        p pc  sg13_lv_pmos 0.6  NO  VDD BL_FLOAT
+        p pd  sg13_lv_pmos 0.6  DNG NO  UP
+        p pu  sg13_lv_pmos 1.0  BL  VDD UPB
     }
-    set reach {}
-    set n 0
-    foreach {name model w lnet rnet gnet} $devices {
-        if {$n < 6} {
-            set x [expr {1.8 + 1.5*$n}]
-        } else {
-            set x [expr {11.3 + 1.5*($n-6)}]
-        }
-        incr n
+    set reach {n {} p {}}
+    set slot {n 0 p 0}
+    foreach {row name model w lnet rnet gnet} $devices {
+        set r [dict get $::col::wd_rows $row]
+        set yd [dict get $r y]
+        set yj [dict get $r jog]
+        set x [expr {$::col::wd_x0 + $::col::wd_pitch*[dict get $slot $row]}]
+        dict incr slot $row
         set rvia [expr {$rnet in {VDD VSS} ? 0 : 100}]
         set d [col::mos $model $w 0.13 $x $yd topc 1 botc 0 viadrn 100 viasrc $rvia]
         foreach side {L R} net [list $lnet $rnet] {
             lassign [dict get $d $side] px py
             if {$net in {VDD VSS}} {
-                col::rect m1 [expr {$px-0.13}] 0.3 [expr {$px+0.13}] $py
+                col::rect m1 [expr {$px-0.13}] [dict get $r rail] [expr {$px+0.13}] $py
             } else {
-                set ty [col::track_y $net]
+                set ty [col::track_y $row $net]
                 # Metal1 under the contact's via, downwards to the minimum area
                 col::rect m1 [expr {$px-0.15}] [expr {$py-0.3}] [expr {$px+0.15}] [expr {$py+0.105}]
                 col::rect m2 [expr {$px-0.1}] [expr {$py-0.145}] [expr {$px+0.1}] [expr {$ty+0.15}]
                 col::via2 $px $ty
-                dict lappend reach $net $px
+                dict set reach $row $net [concat [expr {[dict exists $reach $row $net] ? [dict get $reach $row $net] : {}}] $px]
             }
         }
-        # gate: Metal1 up to y = 2.4, across to a via 0.75 um right of the gate, Metal2 up
+        # gate: Metal1 up to the jog, across to a via 0.75 um right of the gate, Metal2 up
         lassign [dict get $d G] gx gy
         set vx [expr {$gx+0.75}]
         col::rect m1 [expr {$gx-0.13}] $gy [expr {$gx+0.13}] [expr {$yj+0.08}]
         col::rect m1 [expr {$gx-0.13}] [expr {$yj-0.15}] [expr {$vx+0.15}] [expr {$yj+0.15}]
         col::rect v1 [expr {$vx-0.1}] [expr {$yj-0.1}] [expr {$vx+0.1}] [expr {$yj+0.1}]
-        set ty [col::track_y $gnet]
+        set ty [col::track_y $row $gnet]
         col::rect m2 [expr {$vx-0.1}] [expr {$yj-0.15}] [expr {$vx+0.1}] [expr {$ty+0.15}]
         col::via2 $vx $ty
-        dict lappend reach $gnet $vx
+        dict set reach $row $gnet [concat [expr {[dict exists $reach $row $gnet] ? [dict get $reach $row $gnet] : {}}] $vx]
     }
-    # BL on Metal2 straight through, at the bitcell's x
+    # BL on Metal2 straight through, at the bitcell's x, into both channels
     set bx $::col::bl_x
     col::rect m2 [expr {$bx-0.1}] 0 [expr {$bx+0.1}] $H
-    col::via2 $bx [col::track_y BL]
-    dict lappend reach BL $bx
-    # tracks: the inputs across the whole width, inner nets between their ends
-    foreach net $::col::wd_tracks {
-        set ty [col::track_y $net]
-        if {$net in {WR_EN DIN BL_FLOAT}} {
-            col::rect m3 0 [expr {$ty-0.1}] $W [expr {$ty+0.1}]
-        } else {
-            set xs [lsort -real [dict get $reach $net]]
-            col::rect m3 [expr {[lindex $xs 0]-0.3}] [expr {$ty-0.1}] [expr {[lindex $xs end]+0.3}] [expr {$ty+0.1}]
+    foreach row {n p} {
+        col::via2 $bx [col::track_y $row BL]
+        dict set reach $row BL [concat [dict get $reach $row BL] $bx]
+    }
+    # links between the channels, in the gaps
+    foreach net $::col::wd_links k {0 1 2 3 4 5} {
+        set xa [expr {$::col::wd_x0 + $::col::wd_pitch*$k}]
+        set lx [expr {$k < 5 ? $xa + (0.85 + $::col::wd_pitch - 0.385)/2.0 : $xa + 1.16}]
+        set ya [col::track_y n $net]
+        set yb [col::track_y p $net]
+        col::rect m2 [expr {$lx-0.1}] [expr {$ya-0.15}] [expr {$lx+0.1}] [expr {$yb+0.15}]
+        col::via2 $lx $ya
+        col::via2 $lx $yb
+        foreach row {n p} { dict set reach $row $net [concat [dict get $reach $row $net] $lx] }
+    }
+    # tracks: the inputs across the whole width in the NMOS channel, all else between its ends
+    foreach row {n p} {
+        foreach net [dict get $::col::wd_rows $row tracks] {
+            set ty [col::track_y $row $net]
+            if {$row eq "n" && $net in {WR_EN DIN BL_FLOAT}} {
+                col::rect m3 0 [expr {$ty-0.1}] $W [expr {$ty+0.1}]
+            } else {
+                set xs [lsort -real [dict get $reach $row $net]]
+                col::rect m3 [expr {[lindex $xs 0]-0.3}] [expr {$ty-0.1}] [expr {[lindex $xs end]+0.3}] [expr {$ty+0.1}]
+            }
         }
     }
     # rails, ties and the well
-    col::rect m1 0 0.12 10.3 0.48
-    col::rect m1 10.6 0.12 $W 0.48
-    col::rect psd 2.0 0.15 8.5 0.45
-    col::rect psc 2.07 0.22 8.43 0.38
-    col::rect nwell 10.3 -0.3 $W 2.3
-    col::rect nsd 12.0 0.15 19.0 0.45
-    col::rect nsc 12.07 0.22 18.93 0.38
+    col::rect m1 0 0.12 $W 0.48
+    col::rect psd 2.0 0.15 [expr {$W-2.0}] 0.45
+    col::rect psc 2.07 0.22 [expr {$W-2.07}] 0.38
+    col::rect m1 0 6.92 $W 7.28
+    col::rect nwell 0 6.6 $W 9.0
+    col::rect nsd 2.0 6.95 [expr {$W-2.0}] 7.25
+    col::rect nsc 2.07 7.02 [expr {$W-2.07}] 7.18
     # straps: VSS on the left, VDD on the right, as in the bitcell
     col::rect m2 0.2 0 0.5 $H
     col::rect v1 0.25 0.2 0.45 0.4
     col::rect m2 [expr {$W-0.5}] 0 [expr {$W-0.2}] $H
-    col::rect v1 [expr {$W-0.45}] 0.2 [expr {$W-0.25}] 0.4
+    col::rect v1 [expr {$W-0.45}] 7.0 [expr {$W-0.25}] 7.2
 
     col::pin BL metal2 [expr {$bx-0.1}] [expr {$H-0.3}] [expr {$bx+0.1}] $H
     foreach net {DIN WR_EN BL_FLOAT} {
-        set ty [col::track_y $net]
+        set ty [col::track_y n $net]
         col::pin $net metal3 0 [expr {$ty-0.1}] 0.3 [expr {$ty+0.1}]
     }
     col::pin VDD metal2 [expr {$W-0.5}] [expr {$H-0.3}] [expr {$W-0.2}] $H power
@@ -378,7 +400,7 @@ proc col::draw_column {sa_ports} {
         col::pin RL$r metal3 0 [expr {$yb+1.75}] 0.3 [expr {$yb+1.95}]
     }
     foreach net {DIN WR_EN BL_FLOAT} {
-        set ty [expr {$y_wd + [col::track_y $net]}]
+        set ty [expr {$y_wd + [col::track_y n $net]}]
         col::rect m3 0 [expr {$ty-0.1}] 0.3 [expr {$ty+0.1}]
         col::pin $net metal3 0 [expr {$ty-0.1}] 0.3 [expr {$ty+0.1}]
     }
