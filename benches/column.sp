@@ -4,9 +4,9 @@
 vdd vdd 0 {vdd}
 
 * Accesses on a 1 ns grid, edges of 50 ps. A write at T (as in the write bench): RL_EN from
-* T+2 to T+5, ACC and WR_EN from T+3 to T+7, WL_EN from T+3 to T+6; 8 ns. A read at T at the
-* default phases (DIS 1, CUT 1, WL 3, SNS 1): RL_EN from T+1 to T+6, ACC and BL_FLOAT from
-* T+2 to T+6, WL_EN from T+2 to T+5, SA_EN from T+5 to T+6; 7 ns, DOUT judged at T+6.8.
+* T+2 to T+5, WR_EN from T+3 to T+7, WL_EN from T+3 to T+6; 8 ns. A read at T at the default
+* phases (DIS 1, CUT 1, WL 3, SNS 1): RL_EN from T+1 to T+6, BL_FLOAT from T+2 to T+6, WL_EN
+* from T+2 to T+5, SA_EN from T+5 to T+6; 7 ns, DOUT judged at T+6.8.
 *   T =  0  write row 0, DIN 1        T =  8  write row 15, DIN 0
 *   T = 16  read row 0 (1)            T = 23  read row 15 (0)
 *   T = 30  write row 0, DIN 0        T = 38  write row 15, DIN 1
@@ -17,11 +17,6 @@ vrl_en rl_en_s 0 pwl(0 0
 + 17n 0 {17n+e} {vdd} 22n {vdd} {22n+e} 0 24n 0 {24n+e} {vdd} 29n {vdd} {29n+e} 0
 + 32n 0 {32n+e} {vdd} 35n {vdd} {35n+e} 0 40n 0 {40n+e} {vdd} 43n {vdd} {43n+e} 0
 + 47n 0 {47n+e} {vdd} 52n {vdd} {52n+e} 0 54n 0 {54n+e} {vdd} 59n {vdd} {59n+e} 0)
-vacc acc_s 0 pwl(0 0
-+ 3n 0 {3n+e} {vdd} 7n {vdd} {7n+e} 0 11n 0 {11n+e} {vdd} 15n {vdd} {15n+e} 0
-+ 18n 0 {18n+e} {vdd} 22n {vdd} {22n+e} 0 25n 0 {25n+e} {vdd} 29n {vdd} {29n+e} 0
-+ 33n 0 {33n+e} {vdd} 37n {vdd} {37n+e} 0 41n 0 {41n+e} {vdd} 45n {vdd} {45n+e} 0
-+ 48n 0 {48n+e} {vdd} 52n {vdd} {52n+e} 0 55n 0 {55n+e} {vdd} 59n {vdd} {59n+e} 0)
 vwl_en wl_en_s 0 pwl(0 0
 + 3n 0 {3n+e} {vdd} 6n {vdd} {6n+e} 0 11n 0 {11n+e} {vdd} 14n {vdd} {14n+e} 0
 + 18n 0 {18n+e} {vdd} 21n {vdd} {21n+e} 0 25n 0 {25n+e} {vdd} 28n {vdd} {28n+e} 0
@@ -58,8 +53,6 @@ xbsel15 sel15 sel15_s vdd 0 sg13g2_buf_1
 xbselv selv low_s vdd 0 sg13g2_buf_1
 
 * control buffers, each driving a 40 um line of the macro
-xb_acc acc_i acc_s vdd 0 sg13g2_buf_8
-cw_acc acc_i 0 8f
 xb_wl_en wl_en_i wl_en_s vdd 0 sg13g2_buf_8
 cw_wl_en wl_en_i 0 8f
 xb_rl_en rl_en_i rl_en_s vdd 0 sg13g2_buf_8
@@ -71,28 +64,26 @@ cw_bl_float bl_float_i 0 8f
 xb_sa_en sa_en_i sa_en_s vdd 0 sg13g2_buf_8
 cw_sa_en sa_en_i 0 8f
 
-* row drivers; rows 0 and 15 each have their own pair, rows 1 to 14 share one. Each line
-* carries the gates and wire of the macro's other fifteen columns.
-xrails acc_i act actb idleg vddw vssw vdd 0 wl_rails
-cw_act act 0 8f
-cw_actb actb 0 8f
-cw_idleg idleg 0 8f
-xwl0 sel0 wl_en_i act actb idleg vidle wl0 vddw vssw vdd 0 wl_driver
-xrl0 sel0 rl_en_i rl0 vdd 0 rl_driver
-xwl15 sel15 wl_en_i act actb idleg vidle wl15 vddw vssw vdd 0 wl_driver
-xrl15 sel15 rl_en_i rl15 vdd 0 rl_driver
-xwlv selv wl_en_i act actb idleg vidle wlv vddw vssw vdd 0 wl_driver
-xrlv selv rl_en_i rlv vdd 0 rl_driver
+* row drivers: kit AND gates of the row select and the line enable, as the decoder's last
+* stage; rows 1 to 14 share one pair of lines held low. Each driven line also carries the
+* gates and wire of the macro's other fifteen columns. Word-lines rest at ground here, not
+* at the idle level, which the 60 ns of the bench does not need.
+xwl0 wl0 sel0 wl_en_i vdd 0 sg13g2_and2_2
+xrl0 rl0 sel0 rl_en_i vdd 0 sg13g2_and2_2
+xwl15 wl15 sel15 wl_en_i vdd 0 sg13g2_and2_2
+xrl15 rl15 sel15 rl_en_i vdd 0 sg13g2_and2_2
+xwlv wlv low_s vdd 0 sg13g2_buf_2
+xrlv rlv low_s vdd 0 sg13g2_buf_2
 cgwl0 wl0 0 13.5f
 cgrl0 rl0 0 14f
 cgwl15 wl15 0 13.5f
 cgrl15 rl15 0 14f
-cgwlv wlv 0 8f
-cgrlv rlv 0 8f
 
-* ladder at the default trim (10), KEEP high as in an access
-xladder low high high vidle vref vdd 0 ladder
-cw_vref vref 0 8f
+* reference tap as in the sense bench: a sixth of VDD from rhigh, 3 pF of cap_cmim
+xrtop1 vdd rt1 0 rhigh w=0.5u l=2960u
+xrtop2 rt1 vref 0 rhigh w=0.5u l=2960u
+xrbot vref 0 0 rhigh w=0.5u l=1184u
+xcref vref 0 cap_cmim w=45u l=45u
 
 xcol bl wl0 wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wl15
 + rl0 rlv rlv rlv rlv rlv rlv rlv rlv rlv rlv rlv rlv rlv rlv rl15

@@ -339,10 +339,8 @@ proc col::draw_column {sa_ports} {
     if {$sa_ports ne ""} {
         # the amplifier: 1.0 um from the left strap's edge, a 2.0 um gap above it for BL's jog
         set sa_x 1.5
-        load sense_amp
-        select top cell
-        lassign [box values] sx1 sy1 sx2 sy2
-        set sa_h [expr {$sy2}]
+        # its height: the top edge that BL and VREF reach, by the contract of sense_amp_draw
+        set sa_h [expr {max([lindex [dict get $sa_ports BL] 4], [lindex [dict get $sa_ports VREF] 4])}]
         col::place sense_amp $sa_x 0
         set y [expr {$sa_h + 2.0}]
     }
