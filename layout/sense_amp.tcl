@@ -1,0 +1,576 @@
+# Rumzo sense amplifier layout, drawn with the kit's device procedures
+
+namespace eval sense_amp {
+    variable width 10.0
+    variable offset 100.0
+    variable pins
+    variable rows
+}
+
+# Paint helpers, in um of the final cell
+
+proc sense_amp::paint_box {layer x1 y1 x2 y2} {
+    variable offset
+    box values [expr {$x1 + $offset}]um ${y1}um [expr {$x2 + $offset}]um ${y2}um
+    paint $layer
+}
+
+proc sense_amp::via {kind x y} {
+    set h 0.1
+    paint_box $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc sense_amp::via1 {x y} {
+    paint_box m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via1 $x $y
+    paint_box m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+proc sense_amp::via2 {x y} {
+    via via2 $x $y
+    paint_box m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    paint_box m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+}
+
+proc sense_amp::via3 {x y} {
+    via via3 $x $y
+    paint_box m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    paint_box m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+proc sense_amp::via4 {x y} {
+    via via4 $x $y
+    paint_box m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    paint_box m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# vertical wire of width 0.2 on a routing layer, ends covered past the via
+proc sense_amp::vwire {layer x y1 y2} {
+    set lo [expr {min($y1, $y2) - 0.15}]
+    set hi [expr {max($y1, $y2) + 0.15}]
+    if {$hi - $lo < 0.75} {set hi [expr {$lo + 0.75}]}
+    paint_box $layer [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+}
+
+proc sense_amp::hwire {layer y x1 x2} {
+    set lo [expr {min($x1, $x2) - 0.15}]
+    set hi [expr {max($x1, $x2) + 0.15}]
+    if {$hi - $lo < 0.75} {set hi [expr {$lo + 0.75}]}
+    paint_box $layer $lo [expr {$y - 0.1}] $hi [expr {$y + 0.1}]
+}
+
+# Devices
+# Each device is drawn by the kit's procedure at the origin, which lies far outside
+# the cell while we work, and then moved into place. The left and right diffusion
+# strips and the poly contact are kept as pins.
+
+proc sense_amp::measure {layers} {
+    box values -5um -5um 5um 5um
+    select clear
+    select area $layers
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
+proc sense_amp::device {name model x ybottom w l {gate top}} {
+    variable offset
+    variable pins
+    set params [dict create w $w l $l nf 1 m 1 guard 0 doports 0 \
+        viasrc 0 viadrn 0 viagate 0 full_metal 1]
+    if {$gate eq "top"} {
+        dict set params topc 1
+        dict set params botc 0
+    } else {
+        dict set params topc 0
+        dict set params botc 1
+    }
+    box values 0 0 0 0
+    sg13g2::${model}_draw [dict merge [sg13g2::${model}_defaults] $params]
+    set diffusion [measure ndiff,pdiff]
+    set contacts [measure ndc,pdc]
+    set poly [measure pc]
+    set dx [expr {$x + $offset}]
+    set dy [expr {$ybottom - [lindex $diffusion 1]}]
+    box values -5um -5um 5um 5um
+    select clear
+    select area
+    # north first, so the device never passes over finished paint
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    move e ${dx}um
+    select clear
+    set strip [expr {$l / 2.0 + 0.19}]
+    set clo [expr {[lindex $contacts 1] + $dy}]
+    set chi [expr {[lindex $contacts 3] + $dy}]
+    dict set pins $name L [list [expr {$x - $strip}] $clo $chi]
+    dict set pins $name R [list [expr {$x + $strip}] $clo $chi]
+    dict set pins $name G [list [expr {[lindex $poly 0] + $x}] [expr {[lindex $poly 1] + $dy}] \
+        [expr {[lindex $poly 2] + $x}] [expr {[lindex $poly 3] + $dy}]]
+    dict set pins $name top [expr {[lindex $diffusion 3] + $dy}]
+    dict set pins $name x $x
+}
+
+proc sense_amp::strip {name side} {
+    variable pins
+    return [dict get $pins $name $side]
+}
+
+# strip to the rail of its row
+proc sense_amp::to_rail {name side y0} {
+    lassign [strip $name $side] x lo hi
+    paint_box m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $hi
+}
+
+# via on the bottom end of a diffusion strip, returns the via point
+proc sense_amp::strip_via {name side y0} {
+    lassign [strip $name $side] x lo hi
+    set y [expr {$y0 + 0.95}]
+    via1 $x $y
+    paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] $hi
+    return [list $x $y]
+}
+
+# via beside the poly contact, over the strip on side, or at an explicit x
+proc sense_amp::gate_via {name where} {
+    variable pins
+    lassign [dict get $pins $name G] gx1 gy1 gx2 gy2
+    if {$where eq "L" || $where eq "R"} {
+        set x [lindex [strip $name $where] 0]
+    } else {
+        set x $where
+    }
+    set y [expr {$gy1 + 0.19}]
+    paint_box m1 [expr {min($gx1 - 0.05, $x - 0.15)}] $gy1 \
+        [expr {max($gx2 + 0.05, $x + 0.15)}] [expr {$y + 0.15}]
+    via1 $x $y
+    return [list $x $y]
+}
+
+# dummy: gate tied over the top to the outer strip, both strips to the rail
+proc sense_amp::dummy {name outer y0} {
+    variable pins
+    lassign [dict get $pins $name G] gx1 gy1 gx2 gy2
+    lassign [strip $name $outer] x lo hi
+    paint_box m1 [expr {min($gx1 - 0.05, $x - 0.13)}] $gy1 [expr {max($gx2 + 0.05, $x + 0.13)}] $gy2
+    paint_box m1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $gy2
+    to_rail $name L $y0
+    to_rail $name R $y0
+}
+
+# Rails: tap diffusion, first metal and a third-metal strap, 0.5 um tall from y0
+proc sense_amp::rail {kind y0} {
+    variable width
+    if {$kind eq "p"} {
+        paint_box nsd 0.3 [expr {$y0 + 0.08}] [expr {$width - 0.3}] [expr {$y0 + 0.42}]
+        paint_box nsc 0.37 [expr {$y0 + 0.17}] [expr {$width - 0.37}] [expr {$y0 + 0.33}]
+    } else {
+        paint_box psd 0.3 [expr {$y0 + 0.08}] [expr {$width - 0.3}] [expr {$y0 + 0.42}]
+        paint_box psc 0.37 [expr {$y0 + 0.17}] [expr {$width - 0.37}] [expr {$y0 + 0.33}]
+    }
+    paint_box m1 0 $y0 $width [expr {$y0 + 0.5}]
+    paint_box m3 0 $y0 $width [expr {$y0 + 0.5}]
+    set y [expr {$y0 + 0.25}]
+    via via1 0.2 $y
+    via via2 0.2 $y
+    paint_box m2 0.05 $y0 0.35 [expr {$y0 + 0.5}]
+    if {$kind eq "p"} {via3 0.2 $y} else {via3 9.75 $y}
+}
+
+proc sense_amp::well {y1 y2} {
+    variable width
+    paint_box nwell 0 $y1 $width $y2
+}
+
+# M1 joining two strips below the diffusion, with a via in the middle
+proc sense_amp::bridge {a aside b bside y0} {
+    set xa [lindex [strip $a $aside] 0]
+    set xb [lindex [strip $b $bside] 0]
+    foreach name [list $a $b] side [list $aside $bside] {
+        lassign [strip $name $side] x lo hi
+        paint_box m1 [expr {$x - 0.13}] [expr {$y0 + 0.8}] [expr {$x + 0.13}] $hi
+    }
+    paint_box m1 [expr {min($xa, $xb) - 0.13}] [expr {$y0 + 0.8}] [expr {max($xa, $xb) + 0.13}] [expr {$y0 + 1.1}]
+    return [expr {($xa + $xb) / 2.0}]
+}
+
+proc sense_amp::port_label {name layer x1 y1 x2 y2 index} {
+    variable offset
+    box values [expr {$x1 + $offset}]um ${y1}um [expr {$x2 + $offset}]um ${y2}um
+    label $name c $layer
+    port make $index
+    return [list $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 1000) / 1000.0}}]]
+}
+
+# Routing: risers on the second metal from via points to a third-metal track,
+# which also reaches the fourth-metal trunks at x in reach
+proc sense_amp::track {y points {reach {}}} {
+    set xs $reach
+    foreach point $points {
+        lassign $point x py
+        if {abs($py - $y) > 0.01} {vwire m2 $x $py $y}
+        via2 $x $y
+        lappend xs $x
+    }
+    hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# fourth-metal trunk through the given track heights
+proc sense_amp::trunk {x ys} {
+    foreach y $ys {via3 $x $y}
+    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+
+# Matched pair as two fingers each in A B B A order between shorted dummies.
+# The B gates are joined by a line between them and the A gates by a loop over
+# it; the A-B bridges are the common node, the B-B bridge is B's drain.
+proc sense_amp::quad {model y0 w l xs names inner_x outer_x} {
+    variable pins
+    lassign $names dummy1 a1 b1 b2 a2 dummy2
+    foreach name $names x $xs {
+        device $name $model $x [expr {$y0 + 0.85}] $w $l
+    }
+    dummy $dummy1 L $y0
+    dummy $dummy2 R $y0
+    set y [expr {$y0 + 0.95}]
+    set common [list [bridge $a1 R $b1 L $y0] [bridge $b2 R $a2 L $y0]]
+    set middle [bridge $b1 R $b2 L $y0]
+    foreach x [concat $common $middle] {via1 $x $y}
+
+    lassign [dict get $pins $b1 G] x1 gy1
+    lassign [dict get $pins $b2 G] x3 gy3 x4 gy4
+    paint_box m1 [expr {$x1 - 0.05}] $gy1 [expr {$x4 + 0.05}] $gy4
+    paint_box m1 [expr {$inner_x - 0.15}] $gy1 [expr {$inner_x + 0.15}] [expr {$gy1 + 0.34}]
+    via1 $inner_x [expr {$gy1 + 0.19}]
+    lassign [dict get $pins $a1 G] x1 gy1 x2
+    lassign [dict get $pins $a2 G] x3 gy3 x4
+    set loop [expr {$gy1 + 0.85}]
+    paint_box m1 [expr {$x1 - 0.05}] $gy1 [expr {$x2 + 0.05}] $loop
+    paint_box m1 [expr {$x3 - 0.05}] $gy1 [expr {$x4 + 0.05}] $loop
+    paint_box m1 [expr {$x1 - 0.05}] [expr {$gy1 + 0.55}] [expr {$x4 + 0.05}] $loop
+    via1 $outer_x [expr {$gy1 + 0.7}]
+
+    return [dict create \
+        common [lmap x $common {list $x $y}] \
+        middle [list $middle $y] \
+        outer [list [strip_via $a1 L $y0] [strip_via $a2 R $y0]] \
+        inner_gate [list $inner_x [expr {$gy1 + 0.19}]] \
+        outer_gate [list $outer_x [expr {$gy1 + 0.7}]]]
+}
+
+# Inverter-style column: drains of the NMOS below and the PMOS above on one
+# second-metal line, gates on another
+proc sense_amp::column {n p yn yp {dside L} {gside R}} {
+    set drain [list [strip_via $n $dside $yn] [strip_via $p $dside $yp]]
+    set gate [list [gate_via $n $gside] [gate_via $p $gside]]
+    to_rail $n $gside $yn
+    to_rail $p $gside $yp
+    lassign [lindex $drain 0] x y1
+    vwire m2 $x $y1 [lindex $drain 1 1]
+    lassign [lindex $gate 0] x y1
+    vwire m2 $x $y1 [lindex $gate 1 1]
+    return [list [lindex $drain 0 0] [lindex $gate 0 0]]
+}
+
+# x of a column's drain (L) or gate (R) line
+proc sense_amp::at {name side} {
+    return [lindex [strip $name $side] 0]
+}
+
+proc sense_amp_draw {} {
+    load sense_amp -silent
+    box values -1000um -1000um 1000um 1000um
+    select area
+    delete
+    erase labels
+    select clear
+    namespace eval sense_amp {
+        set pins [dict create]
+        set ports [dict create]
+        set n sg13_lv_nmos
+        set p sg13_lv_pmos
+        set top 35.8
+
+        # Enable and sample logic: NMOS row, PMOS row
+        set yn 0.6
+        set yp 6.9
+        rail n $yn
+        rail p $yp
+        well [expr {$yp - 0.31}] 10.6
+        set dn [expr {$yn + 0.85}]
+        set dp [expr {$yp + 0.85}]
+        set k {1.45 2.5 3.55 4.6 5.65 6.7}
+        device xne $n [lindex $k 0] $dn 1.5 0.13
+        device xpe $p [lindex $k 0] $dp 2.5 0.13
+        device xnen $n [lindex $k 1] $dn 0.6 0.13
+        device xpen $p [lindex $k 1] $dp 1.0 0.13
+        device xnsb $n [lindex $k 2] $dn 0.3 0.13
+        device xpsb $p [lindex $k 2] $dp 0.6 0.13
+        device xns1 $n [lindex $k 3] $dn 0.3 0.13
+        device xps1 $p [lindex $k 3] $dp 0.6 0.13
+        device xns2 $n [lindex $k 4] $dn 0.3 0.13
+        device xps2 $p [lindex $k 4] $dp 0.6 0.13
+        device xt2 $n [lindex $k 5] $dn 2.0 0.13
+
+        set enb [column xne xpe $yn $yp]
+        set en [column xnen xpen $yn $yp]
+        set smpb [column xnsb xpsb $yn $yp]
+
+        # NOR: series PMOS joined by a bridge, the parallel NMOS drains rise to SMP
+        to_rail xns1 L $yn
+        to_rail xps1 L $yp
+        set sa_en_2 [gate_via xns1 L]
+        vwire m2 [at xns1 L] [lindex $sa_en_2 1] [lindex [gate_via xps1 L] 1]
+        set smp_1 [strip_via xns1 R $yn]
+        bridge xps1 R xps2 L $yp
+        to_rail xns2 L $yn
+        set en_2 [gate_via xns2 L]
+        vwire m2 [at xns2 L] [lindex $en_2 1] [lindex [gate_via xps2 L] 1]
+        set smp_2 [strip_via xns2 R $yn]
+        vwire m2 [at xns2 R] [lindex $smp_2 1] [lindex [strip_via xps2 R $yp] 1]
+
+        to_rail xt2 R $yn
+        set t2_1 [strip_via xt2 L $yn]
+        set en_3 [gate_via xt2 R]
+
+        set y 4.35
+        foreach net {sa_en enb en smp smpb t2} {
+            set track($net,logic) $y
+            set y [expr {$y + 0.42}]
+        }
+        set sa_en_x [lindex $enb 1]
+        track $track(sa_en,logic) [list [list $sa_en_x $track(sa_en,logic)] [list [at xns1 L] $track(sa_en,logic)]]
+        track $track(enb,logic) [list [list [lindex $enb 0] $track(enb,logic)] [list [lindex $en 1] $track(enb,logic)]] 8.0
+        track $track(en,logic) [list [list [lindex $en 0] $track(en,logic)] [list [at xns2 L] $track(en,logic)] $en_3]
+        track $track(smp,logic) [list [list [lindex $smpb 1] $track(smp,logic)] $smp_1 [list [at xns2 R] $track(smp,logic)]] 8.45
+        track $track(smpb,logic) [list [list [lindex $smpb 0] $track(smpb,logic)]] 8.9
+        track $track(t2,logic) [list $t2_1] 7.55
+
+        # SA_EN enters from below on the enable inverter's gate line
+        vwire m2 $sa_en_x 0.15 $track(sa_en,logic)
+        paint_box m2 [expr {$sa_en_x - 0.1}] 0 [expr {$sa_en_x + 0.1}] 0.4
+        dict set ports SA_EN [port_label SA_EN metal2 [expr {$sa_en_x - 0.1}] 0 [expr {$sa_en_x + 0.1}] 0.4 3]
+
+        # Output stage: set-reset latch, output driver and the OUTP, OUTN buffers
+        set yn 11.2
+        set yp 15.9
+        rail n $yn
+        rail p $yp
+        well [expr {$yp - 0.31}] 18.1
+        set dn [expr {$yn + 0.85}]
+        set dp [expr {$yp + 0.85}]
+        set k {0.95 1.99 3.03 4.07 5.11 6.15 7.19 8.23 9.27}
+        foreach {col nname nw pname pw} {
+            0 xno 0.4 xpo 0.8
+            1 xnzi 0.3 xpzi 0.6
+            2 xnzd 0.3 xpzd 0.6
+            3 xnk1 0.3 xpk1 0.3
+            4 xnk2 0.3 xpk2 0.3
+            7 xnbn 0.3 xpbn 0.8
+            8 xnbp 0.3 xpbp 0.8
+        } {
+            device $nname $n [lindex $k $col] $dn $nw 0.13
+            device $pname $p [lindex $k $col] $dp $pw 0.13
+        }
+        device xz1 $n [lindex $k 5] $dn 0.8 0.13
+        device xz2 $n [lindex $k 6] $dn 0.8 0.13
+
+        set y 13.75
+        foreach net {zi zb z outnb outpb} {
+            set track($net,out) $y
+            set y [expr {$y + 0.42}]
+        }
+
+        # DOUT: both drains on one line down to the cell's bottom edge
+        to_rail xno R $yn
+        to_rail xpo R $yp
+        set dout_x [at xno L]
+        strip_via xno L $yn
+        vwire m2 $dout_x 0.15 [lindex [strip_via xpo L $yp] 1]
+        paint_box m2 [expr {$dout_x - 0.1}] 0 [expr {$dout_x + 0.1}] 0.4
+        dict set ports DOUT [port_label DOUT metal2 [expr {$dout_x - 0.1}] 0 [expr {$dout_x + 0.1}] 0.4 4]
+        set zi_1 [gate_via xno R]
+        set z_1 [gate_via xpo R]
+        vwire m2 [lindex $zi_1 0] [lindex $zi_1 1] $track(zi,out)
+        vwire m2 [lindex $z_1 0] [lindex $z_1 1] $track(z,out)
+
+        set zi [column xnzi xpzi $yn $yp]
+        set zd [column xnzd xpzd $yn $yp]
+        set k1 [column xnk1 xpk1 $yn $yp]
+        set k2 [column xnk2 xpk2 $yn $yp]
+        set outnb [column xnbn xpbn $yn $yp]
+        set outpb [column xnbp xpbp $yn $yp]
+
+        to_rail xz1 R $yn
+        to_rail xz2 R $yn
+        set z_2 [strip_via xz1 L $yn]
+        set outnb_2 [gate_via xz1 R]
+        set zb_2 [strip_via xz2 L $yn]
+        set outpb_2 [gate_via xz2 R]
+
+        track $track(zi,out) [list [list [lindex $zi_1 0] $track(zi,out)] [list [lindex $zi 0] $track(zi,out)]]
+        track $track(zb,out) [list [list [lindex $zi 1] $track(zb,out)] [list [lindex $k1 0] $track(zb,out)] \
+            [list [lindex $k2 1] $track(zb,out)] $zb_2]
+        track $track(z,out) [list [list [lindex $z_1 0] $track(z,out)] [list [lindex $zd 1] $track(z,out)] \
+            [list [lindex $k1 1] $track(z,out)] [list [lindex $k2 0] $track(z,out)] $z_2]
+        track $track(outnb,out) [list $outnb_2 [list [lindex $outnb 0] $track(outnb,out)]]
+        track $track(outpb,out) [list $outpb_2 [list [lindex $outpb 0] $track(outpb,out)]]
+        set outn_x [lindex $outnb 1]
+        set outp_x [lindex $outpb 1]
+
+        # Latch NMOS: xln1 and xln2 as two 1 um fingers each in A B B A order,
+        # with shorted dummies at both ends
+        set y3 18.6
+        rail n $y3
+        set latch [quad $n $y3 1.0 0.6 {1.25 2.75 4.25 5.75 7.25 8.75} \
+            {xdl1 xln1a xln2a xln2b xln1b xdl2} 5.46 5.0]
+
+        # Second stage and latch PMOS, mirrored about the middle, and the tail
+        set y4 23.2
+        rail p $y4
+        well [expr {$y4 - 0.31}] 30.9
+        set d4 [expr {$y4 + 0.85}]
+        foreach {name x w l side} {
+            xm1 2.5 2.0 0.13 L
+            xlp1 4.25 0.8 0.2 R
+            xlp2 5.75 0.8 0.2 L
+            xm2 7.5 2.0 0.13 R
+            xtail 9.25 2.0 0.13 R
+        } {
+            device $name $p $x $d4 $w $l
+            to_rail $name $side $y4
+        }
+        set outp_c [strip_via xm1 R $y4]
+        set outp_d [strip_via xlp1 L $y4]
+        set outn_c [strip_via xlp2 R $y4]
+        set outn_d [strip_via xm2 L $y4]
+        set outn_g [gate_via xlp1 R]
+        set outp_e [gate_via xlp2 L]
+        set d1_a [gate_via xm1 L]
+        set d2_a [gate_via xm2 R]
+        set tail_a [strip_via xtail L $y4]
+        set enb_a [gate_via xtail R]
+
+        set track(outp,latch) 21.85
+        set track(outn,latch) 22.27
+        set track(t2,latch) 22.69
+        lassign [dict get $latch inner_gate] outp_g outp_gy
+        vwire m2 $outp_g $outp_gy [lindex $outp_e 1]
+        track $track(outp,latch) [concat [dict get $latch outer] [list $outp_c $outp_d \
+            [list $outp_g $track(outp,latch)] [list $outp_x $track(outp,latch)]]]
+        vwire m2 $outp_x $track(outp,latch) [lindex [gate_via xpbp R] 1]
+        track $track(outn,latch) [list [dict get $latch middle] $outn_c $outn_d $outn_g \
+            [list $outn_x $track(outn,latch)]]
+        vwire m2 $outn_x $track(outn,latch) [lindex [gate_via xpbn R] 1]
+        track $track(t2,latch) [dict get $latch common] 7.55
+
+        # Input pair: xin1 and xin2 as two 1 um fingers each in A B B A order, dummies at the ends
+        set y7 28.7
+        rail p $y7
+        set pair [quad $p $y7 1.0 0.3 {2.025 3.215 4.405 5.595 6.785 7.975} \
+            {xdi1 xin1a xin2a xin2b xin1b xdi2} 5.3 4.7]
+
+        # Samplers, the injection twin and its mirror dummy, and the first-stage resets
+        set y8 32.4
+        rail n $y8
+        set d8 [expr {$y8 + 0.85}]
+        foreach {name x w} {xr1 1.4 0.3 xsd 2.8 0.15 xs1 4.0 0.15 xs2 6.0 0.15 xds 7.2 0.15 xr2 8.6 0.3} {
+            device $name $n $x $d8 $w 0.13
+        }
+        to_rail xr1 L $y8
+        to_rail xr2 R $y8
+        set d1_d [strip_via xr1 R $y8]
+        set d2_d [strip_via xr2 L $y8]
+        set enb_b [gate_via xr1 L]
+        set enb_c [gate_via xr2 R]
+        bridge xsd L xsd R $y8
+        bridge xsd R xs1 L $y8
+        bridge xs2 R xds L $y8
+        bridge xds L xds R $y8
+        lassign [dict get $pins xds G] x1 gy1 x2 gy2
+        lassign [strip xds R] x lo hi
+        paint_box m1 [expr {$x1 - 0.05}] $gy1 [expr {$x + 0.13}] $gy2
+        paint_box m1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $gy2
+        set bl_x [at xs1 L]
+        set vref_x [at xs2 R]
+        via1 $bl_x [expr {$y8 + 0.95}]
+        via1 $vref_x [expr {$y8 + 0.95}]
+        set g1_a [strip_via xs1 R $y8]
+        set g2_a [strip_via xs2 L $y8]
+        set smp_a [gate_via xs1 R]
+        set smp_b [gate_via xs2 L]
+        set smpb_a [gate_via xsd L]
+
+        set track(d1,pair) 26.95
+        set track(d2,pair) 27.37
+        set track(tail,pair) 27.79
+        set track(enb,pair) 28.21
+        track $track(d1,pair) [concat [list $d1_a $d1_d] [dict get $pair outer]]
+        track $track(d2,pair) [list $d2_a [dict get $pair middle] $d2_d]
+        track $track(tail,pair) [concat [list $tail_a] [dict get $pair common]]
+        track $track(enb,pair) [list $enb_a] 8.0
+
+        set track(g,pair) 31.95
+        track $track(g,pair) [list $g1_a [dict get $pair outer_gate]] 2.75
+        track $track(g,pair) [list $g2_a [dict get $pair inner_gate]] 7.25
+
+        set track(smp,top) 34.45
+        set track(smpb,top) 34.87
+        set track(enb,top) 35.29
+        track $track(smp,top) [list $smp_a $smp_b] 8.45
+        track $track(smpb,top) [list $smpb_a] 8.9
+        track $track(enb,top) [list $enb_b $enb_c] 8.0
+
+        # BL and VREF rise straight to the top edge
+        vwire m2 $bl_x [expr {$y8 + 0.95}] [expr {$top - 0.15}]
+        vwire m2 $vref_x [expr {$y8 + 0.95}] [expr {$top - 0.15}]
+        dict set ports BL [port_label BL metal2 [expr {$bl_x - 0.1}] [expr {$top - 0.4}] [expr {$bl_x + 0.1}] $top 1]
+        dict set ports VREF [port_label VREF metal2 [expr {$vref_x - 0.1}] [expr {$top - 0.4}] [expr {$vref_x + 0.1}] $top 2]
+
+        # Sample capacitors side by side on one bottom plate, top plates brought
+        # down to the G1 and G2 tracks through the upper metals
+        set cap_y [expr {$track(g,pair) - 2.56}]
+        foreach x {2.75 7.25} {
+            box values 0 0 0 0
+            sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 2.5 l 2.5 doports 0}]
+            box values -5um -5um 5um 5um
+            select clear
+            select area
+            move n ${cap_y}um
+            move e [expr {$x + $offset}]um
+            select clear
+            paint_box m6 [expr {$x - 0.82}] $cap_y [expr {$x + 0.82}] [expr {$track(g,pair) + 0.75}]
+            paint_box via5 [expr {$x - 0.31}] [expr {$track(g,pair) - 0.31}] [expr {$x + 0.31}] [expr {$track(g,pair) + 0.31}]
+            via4 $x $track(g,pair)
+            via3 $x $track(g,pair)
+            paint_box m4 [expr {$x - 0.2}] [expr {$track(g,pair) - 0.2}] [expr {$x + 0.2}] [expr {$track(g,pair) + 0.2}]
+        }
+        paint_box m5 0.9 [expr {$cap_y - 1.85}] 9.1 [expr {$cap_y + 1.85}]
+        paint_box m5 4.4 [expr {$cap_y + 1.85}] 5.6 [expr {$y8 + 0.5}]
+        via4 5.0 [expr {$y8 + 0.25}]
+        via3 5.0 [expr {$y8 + 0.25}]
+        paint_box m4 4.8 $y8 5.2 [expr {$y8 + 0.5}]
+
+        # Trunks
+        trunk 0.2 [list 7.15 [expr {$y7 + 0.25}]]
+        trunk 9.75 [list 0.85 [expr {$y8 + 0.25}]]
+        trunk 8.0 [list $track(enb,logic) $track(enb,pair) $track(enb,top)]
+        trunk 8.45 [list $track(smp,logic) $track(smp,top)]
+        trunk 8.9 [list $track(smpb,logic) $track(smpb,top)]
+        trunk 7.55 [list $track(t2,logic) $track(t2,latch)]
+
+        # Supply ports on the enable block's straps
+        dict set ports VDD [port_label VDD metal3 0 6.9 $width 7.4 5]
+        dict set ports VSS [port_label VSS metal3 0 0.6 $width 1.1 6]
+
+        # Bring the finished cell back to the origin
+        box values [expr {$offset - 5}]um -5um [expr {$offset + $width + 5}]um [expr {$top + 5}]um
+        select clear
+        select area
+        move w ${offset}um
+        select clear
+        property FIXED_BBOX [list 0 0 $width $top]
+    }
+    save sense_amp
+    return $sense_amp::ports
+}
