@@ -1,6 +1,6 @@
 * Rumzo access energy: warm-up read, then three writes and six reads back to back
 .include ip/rumzo.sp
-.include ip/column_schematic.sp
+.include ip/column.sp
 .include "$ROOT/build/seq/sequencer_cells.sp"
 .include "$ROOT/build/power/pattern_ic.sp"
 

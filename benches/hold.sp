@@ -1,5 +1,5 @@
 * Hold at rest: cells on their ladder, word-line drivers and discharge switch
-.include ip/column_schematic.sp
+.include ip/column.sp
 vdd vdd 0 {vdd}
 * control pins at rest, from kit cells
 vacc acc_s 0 0

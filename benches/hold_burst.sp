@@ -1,5 +1,5 @@
 * Rumzo hold under traffic: stored zeros of fifteen rows while row 0 is written and read back to back
-.include ip/column_schematic.sp
+.include ip/column.sp
 vdd vdd 0 {vdd}
 
 * phase codes T_DIS, T_CUT, T_WL, T_SNS; the longest are 0, 0, 7, 3

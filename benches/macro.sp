@@ -1,6 +1,6 @@
 * Rumzo macro: checkerboard and its inverse written and read back on all 16 words
 .include ip/rumzo.sp
-.include ip/column_schematic.sp
+.include ip/column.sp
 vdd vdd 0 {vdd}
 
 * The 1 GHz clock reaches only the sequencer's logic, so it is an XSPICE oscillator:

@@ -1,6 +1,6 @@
 * Rumzo read cycle: after a checkerboard is written, words 0 and 1 are read and every DOUT bit toggles on the second
 .include ip/rumzo.sp
-.include ip/column_schematic.sp
+.include ip/column.sp
 vdd vdd 0 {vdd}
 
 * The 1 GHz clock reaches only the sequencer's logic, so it is an XSPICE oscillator:

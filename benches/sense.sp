@@ -1,66 +1,43 @@
-* sense margin: worst-data reads on two bitlines, then each amplifier's offset by bisection
+* sense margin: worst-data reads on two columns, then each amplifier's offset by bisection
 
 vdd vdd 0 {vdd}
 
-* reference tap, ladder-like: 21 Mohm of rhigh, 3 pF of cap_cmim
-xrtop1 vdd rt1 0 rhigh w=0.5u l=2960u
-xrtop2 rt1 vref 0 rhigh w=0.5u l=2960u
-xrbot vref 0 0 rhigh w=0.5u l=1184u
-xcref vref 0 cap_cmim w=45u l=45u
+* reference from the ladder at the default code, buffer off
+vlow low_s 0 0
+vhigh high_s 0 {vdd}
+xbtrim0 trim0 low_s vdd 0 sg13g2_buf_1
+xbtrim1 trim1 high_s vdd 0 sg13g2_buf_1
+xbkeep keep low_s vdd 0 sg13g2_buf_1
+xladder trim0 trim1 keep vidle vref vdd 0 ladder
+.nodeset v(xladder.t125)='0.125*vdd' v(xladder.t140)='0.140*vdd' v(xladder.t155)='0.155*vdd'
++ v(vref)='0.167*vdd' v(xladder.t170)='0.170*vdd' v(xladder.trim0b)={vdd} v(xladder.trim1b)=0
 
 * column a reads a one in row 0 over zeros, column b a zero over ones
-xa0 bla wl0 rl0 vdd 0 bitcell
-xa1 bla wlu rlu vdd 0 bitcell
-xa2 bla wlu rlu vdd 0 bitcell
-xa3 bla wlu rlu vdd 0 bitcell
-xa4 bla wlu rlu vdd 0 bitcell
-xa5 bla wlu rlu vdd 0 bitcell
-xa6 bla wlu rlu vdd 0 bitcell
-xa7 bla wlu rlu vdd 0 bitcell
-xa8 bla wlu rlu vdd 0 bitcell
-xa9 bla wlu rlu vdd 0 bitcell
-xa10 bla wlu rlu vdd 0 bitcell
-xa11 bla wlu rlu vdd 0 bitcell
-xa12 bla wlu rlu vdd 0 bitcell
-xa13 bla wlu rlu vdd 0 bitcell
-xa14 bla wlu rlu vdd 0 bitcell
-xa15 bla wlu rlu vdd 0 bitcell
-xb0 blb wl0 rl0 vdd 0 bitcell
-xb1 blb wlu rlu vdd 0 bitcell
-xb2 blb wlu rlu vdd 0 bitcell
-xb3 blb wlu rlu vdd 0 bitcell
-xb4 blb wlu rlu vdd 0 bitcell
-xb5 blb wlu rlu vdd 0 bitcell
-xb6 blb wlu rlu vdd 0 bitcell
-xb7 blb wlu rlu vdd 0 bitcell
-xb8 blb wlu rlu vdd 0 bitcell
-xb9 blb wlu rlu vdd 0 bitcell
-xb10 blb wlu rlu vdd 0 bitcell
-xb11 blb wlu rlu vdd 0 bitcell
-xb12 blb wlu rlu vdd 0 bitcell
-xb13 blb wlu rlu vdd 0 bitcell
-xb14 blb wlu rlu vdd 0 bitcell
-xb15 blb wlu rlu vdd 0 bitcell
-.ic v(xa0.st)={vdd} v(xa0.stb)=0 v(xb0.st)=0 v(xb0.stb)={vdd}
-.ic v(xa1.st)=0 v(xa1.stb)={vdd} v(xb1.st)={vdd} v(xb1.stb)=0
-.ic v(xa2.st)=0 v(xa2.stb)={vdd} v(xb2.st)={vdd} v(xb2.stb)=0
-.ic v(xa3.st)=0 v(xa3.stb)={vdd} v(xb3.st)={vdd} v(xb3.stb)=0
-.ic v(xa4.st)=0 v(xa4.stb)={vdd} v(xb4.st)={vdd} v(xb4.stb)=0
-.ic v(xa5.st)=0 v(xa5.stb)={vdd} v(xb5.st)={vdd} v(xb5.stb)=0
-.ic v(xa6.st)=0 v(xa6.stb)={vdd} v(xb6.st)={vdd} v(xb6.stb)=0
-.ic v(xa7.st)=0 v(xa7.stb)={vdd} v(xb7.st)={vdd} v(xb7.stb)=0
-.ic v(xa8.st)=0 v(xa8.stb)={vdd} v(xb8.st)={vdd} v(xb8.stb)=0
-.ic v(xa9.st)=0 v(xa9.stb)={vdd} v(xb9.st)={vdd} v(xb9.stb)=0
-.ic v(xa10.st)=0 v(xa10.stb)={vdd} v(xb10.st)={vdd} v(xb10.stb)=0
-.ic v(xa11.st)=0 v(xa11.stb)={vdd} v(xb11.st)={vdd} v(xb11.stb)=0
-.ic v(xa12.st)=0 v(xa12.stb)={vdd} v(xb12.st)={vdd} v(xb12.stb)=0
-.ic v(xa13.st)=0 v(xa13.stb)={vdd} v(xb13.st)={vdd} v(xb13.stb)=0
-.ic v(xa14.st)=0 v(xa14.stb)={vdd} v(xb14.st)={vdd} v(xb14.stb)=0
-.ic v(xa15.st)=0 v(xa15.stb)={vdd} v(xb15.st)={vdd} v(xb15.stb)=0
+xcola bla wl0 wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu
++ rl0 rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu
++ din wr_en flt vref en douta vdd 0 column
+xcolb blb wl0 wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu
++ rl0 rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu rlu
++ din wr_en flt vref en doutb vdd 0 column
+.ic v(xcola.xc0.st)={vdd} v(xcola.xc0.stb)=0 v(xcolb.xc0.st)=0 v(xcolb.xc0.stb)={vdd}
+.ic v(xcola.xc1.st)=0 v(xcola.xc1.stb)={vdd} v(xcolb.xc1.st)={vdd} v(xcolb.xc1.stb)=0
+.ic v(xcola.xc2.st)=0 v(xcola.xc2.stb)={vdd} v(xcolb.xc2.st)={vdd} v(xcolb.xc2.stb)=0
+.ic v(xcola.xc3.st)=0 v(xcola.xc3.stb)={vdd} v(xcolb.xc3.st)={vdd} v(xcolb.xc3.stb)=0
+.ic v(xcola.xc4.st)=0 v(xcola.xc4.stb)={vdd} v(xcolb.xc4.st)={vdd} v(xcolb.xc4.stb)=0
+.ic v(xcola.xc5.st)=0 v(xcola.xc5.stb)={vdd} v(xcolb.xc5.st)={vdd} v(xcolb.xc5.stb)=0
+.ic v(xcola.xc6.st)=0 v(xcola.xc6.stb)={vdd} v(xcolb.xc6.st)={vdd} v(xcolb.xc6.stb)=0
+.ic v(xcola.xc7.st)=0 v(xcola.xc7.stb)={vdd} v(xcolb.xc7.st)={vdd} v(xcolb.xc7.stb)=0
+.ic v(xcola.xc8.st)=0 v(xcola.xc8.stb)={vdd} v(xcolb.xc8.st)={vdd} v(xcolb.xc8.stb)=0
+.ic v(xcola.xc9.st)=0 v(xcola.xc9.stb)={vdd} v(xcolb.xc9.st)={vdd} v(xcolb.xc9.stb)=0
+.ic v(xcola.xc10.st)=0 v(xcola.xc10.stb)={vdd} v(xcolb.xc10.st)={vdd} v(xcolb.xc10.stb)=0
+.ic v(xcola.xc11.st)=0 v(xcola.xc11.stb)={vdd} v(xcolb.xc11.st)={vdd} v(xcolb.xc11.stb)=0
+.ic v(xcola.xc12.st)=0 v(xcola.xc12.stb)={vdd} v(xcolb.xc12.st)={vdd} v(xcolb.xc12.stb)=0
+.ic v(xcola.xc13.st)=0 v(xcola.xc13.stb)={vdd} v(xcolb.xc13.st)={vdd} v(xcolb.xc13.stb)=0
+.ic v(xcola.xc14.st)=0 v(xcola.xc14.stb)={vdd} v(xcolb.xc14.st)={vdd} v(xcolb.xc14.stb)=0
+.ic v(xcola.xc15.st)=0 v(xcola.xc15.stb)={vdd} v(xcolb.xc15.st)={vdd} v(xcolb.xc15.stb)=0
 
-* bitline wire, 30 um of Metal2
-cwa bla 0 6f
-cwb blb 0 6f
+* the other 14 amplifiers on VREF, each a sampling switch and its 9.4 fF
+cvref vref 0 132f
 
 * row 0 selected: RL from 1 ns, WL from 2 to 5 ns; rows 1 to 15 grounded
 vrl rlin 0 pwl(0 0 1n 0 1.03n {vdd} 7n {vdd} 7.03n 0)
@@ -70,11 +47,11 @@ xwl wl0 wlin vdd 0 sg13g2_buf_2
 xwlu wlu vdd vdd 0 sg13g2_inv_2
 xrlu rlu vdd vdd 0 sg13g2_inv_2
 
-* discharge until the WL phase, then floating
-vdis disin 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
-xdis dis disin vdd 0 sg13g2_buf_1
-xda bla dis 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xdb blb dis 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* write driver idle; it discharges BL until the WL phase, then BL floats
+xbdin din low_s vdd 0 sg13g2_buf_1
+xbwr wr_en low_s vdd 0 sg13g2_buf_1
+vdis disin 0 pwl(0 0 2n 0 2.03n {vdd})
+xdis flt disin vdd 0 sg13g2_buf_4
 
 * offset search: each bitline has its own level, set through an NMOS switch that is
 * off during the read and opens 0.3 ns before each search firing
@@ -89,14 +66,12 @@ xsb_set searchb set blb 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 ven enin 0 pulse(0 {vdd} 6n 30p 30p 1n 20n)
 xen en enin vdd 0 sg13g2_buf_2
 
-* amplifiers, DOUT loaded by kit cell inputs
-xsaa bla vref en douta vdd 0 sense_amp
-xsab blb vref en doutb vdd 0 sense_amp
+* DOUT loaded by kit cell inputs
 xla doutab douta vdd 0 sg13g2_inv_1
 xlb doutbb doutb vdd 0 sg13g2_inv_1
 
 * DOUT low before every firing
-.ic v(xsaa.z)={vdd} v(xsaa.zb)=0 v(xsab.z)={vdd} v(xsab.zb)=0
+.ic v(xcola.xsa.z)={vdd} v(xcola.xsa.zb)=0 v(xcolb.xsa.z)={vdd} v(xcolb.xsa.zb)=0
 
 .save v(vdd) v(en) v(bla) v(blb) v(vref) v(douta) v(doutb)
 
@@ -131,7 +106,7 @@ let levelb = reference
 * search runs: rows idle, no discharge, switches open at the start, one firing at 0.3 ns
 alter @vrl[pwl] = [ 0 0 1n 0 ]
 alter @vwl[pwl] = [ 0 0 1n 0 ]
-alter @vdis[pwl] = [ 0 0 1n 0 ]
+alter @vdis[pwl] = [ 0 $&supply 1n $&supply ]
 alter @vset[pwl] = [ 0 $&supply 30p 0 ]
 alter @ven[pulse] = [ 0 $&supply 0.3n 30p 30p 1n 10n ]
 

@@ -1,6 +1,6 @@
 * Rumzo standby: whole macro with 75% zeros stored, after one read, clock stopped
 .include ip/rumzo.sp
-.include ip/column_schematic.sp
+.include ip/column.sp
 .include "$ROOT/build/power/pattern_ic.sp"
 
 * The macro has a supply of its own, so the bench's kit buffers stay out of the figure

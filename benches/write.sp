@@ -1,5 +1,5 @@
 * Rumzo write margin: a one written over a zero in row 0, then a zero over the one
-.include ip/column_schematic.sp
+.include ip/column.sp
 vdd vdd 0 {vdd}
 
 * Control edges at the sequencer's default codes (0, 0, 2, 0) on a 1 ns clock. A write is

@@ -59,7 +59,7 @@ set tables {}
 dict for {name corner} $crossings {
     set out [file join $build $name]
     set log [file join $build $name.log]
-    set status [catch {exec signoff sim $config {*}[dict keys $benches] --corner $name -j 2 \
+    set status [catch {exec signoff sim $config {*}[dict keys $benches] --corner $name -j 2 --schematic \
         --samples $samples --out $out > $log 2>@1}]
     set table [file join $out spec table.md]
     if {$status || ![file exists $table]} {

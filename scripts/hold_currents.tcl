@@ -36,7 +36,7 @@ close $f
 # the rest state of the hold deck, without its ratio fixture
 set hold [slurp benches/hold.sp]
 set circuit [between [lrange $hold 1 end] "*" "\\* hold ratio fixture*"]
-set include [lsearch -exact $circuit ".include ip/column_schematic.sp"]
+set include [lsearch -exact $circuit ".include ip/column.sp"]
 if {$include < 0} { error "hold deck: no column include" }
 set circuit [lreplace $circuit $include $include \
     ".include benches/hold_currents_cells.sp" ".include $build/column.sp"]

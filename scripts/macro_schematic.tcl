@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# The macro deck with the column schematic included ahead of the configured netlist, so that
-# ngspice keeps the schematic column when a drawn one is extracted. Run by signoff per corner.
+# The macro deck with the column and its parts as schematics, wire estimates included.
+# Run by signoff per corner.
 
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
@@ -20,7 +20,9 @@ set deck [file join $dir macro_schematic.sp]
 set out [open $deck w]
 puts $out "* Rumzo macro, column schematic forced"
 puts $out ".include $env(SIGNOFF_HEADER)"
-puts $out ".include $root/ip/column_schematic.sp"
+foreach part {bitcell write_driver sense_amp column_schematic} {
+    puts $out ".include $root/ip/$part.sp"
+}
 puts $out ".include $env(SIGNOFF_NETLIST)"
 puts $out ".include $root/ip/rumzo.sp"
 puts $out [join $body "\n"]

@@ -37,6 +37,14 @@ proc column {file title wired} {
         puts $f "rbl BL BLT 15"
         puts $f "cbl0 BL VSS 3f"
         puts $f "cbl1 BLT VSS 3f"
+        puts $f ""
+        puts $f "* this column's share of the lines across the array, 2.5 um of each"
+        foreach r [range $rows] {
+            puts $f "cwl$r WL$r VSS 0.5f"
+            puts $f "crl$r RL$r VSS 0.5f"
+        }
+        puts $f "cw_wr_en WR_EN VSS 0.5f"
+        puts $f "cw_bl_float BL_FLOAT VSS 0.5f"
     }
     puts $f ""
     puts $f "xwd BL DIN WR_EN BL_FLOAT VDD VSS write_driver"
@@ -55,14 +63,17 @@ puts $f $banner
 puts $f ".subckt rumzo [names ADDR 4] [names DIN $bits] [names DOUT $bits] ACC WL_EN RL_EN BL_FLOAT WR_EN SA_EN KEEP TRIM0 TRIM1 VIDLE VREF VDD VSS"
 puts $f ""
 puts $f "* control buffers from the sequencer, each driving a 40 um line"
+puts $f "* WR_EN and BL_FLOAT run inside the columns, which carry their wire."
 foreach sig {ACC WL_EN RL_EN BL_FLOAT WR_EN SA_EN} {
     puts $f "xb_[string tolower $sig] [string tolower $sig]_i $sig VDD VSS sg13g2_buf_8"
-    puts $f "cw_[string tolower $sig] [string tolower $sig]_i VSS 8f"
+    if {$sig ni {BL_FLOAT WR_EN}} {
+        puts $f "cw_[string tolower $sig] [string tolower $sig]_i VSS 8f"
+    }
 }
 puts $f ""
 puts $f "xdec [names ADDR 4] [names SEL $rows] VDD VSS decoder"
 puts $f ""
-puts $f "* row drivers, each line 40 um across the columns"
+puts $f "* row drivers; the word-lines and read-lines are wired inside the columns"
 puts $f "xrails acc_i ACT ACTB IDLEG VDDW VSSW VDD VSS wl_rails"
 puts $f "cw_act ACT VSS 8f"
 puts $f "cw_actb ACTB VSS 8f"
@@ -70,8 +81,6 @@ puts $f "cw_idleg IDLEG VSS 8f"
 foreach r [range $rows] {
     puts $f "xwl$r SEL$r wl_en_i ACT ACTB IDLEG VIDLE WL$r VDDW VSSW VDD VSS wl_driver"
     puts $f "xrl$r SEL$r rl_en_i RL$r VDD VSS rl_driver"
-    puts $f "cwl$r WL$r VSS 8f"
-    puts $f "crl$r RL$r VSS 8f"
 }
 puts $f ""
 puts $f "xladder TRIM0 TRIM1 KEEP VIDLE VREF VDD VSS ladder"
