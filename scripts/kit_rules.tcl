@@ -665,25 +665,33 @@ proc measure_lu_b {} {
     }
     # Cells are split until none can beat the worst found by more than half a database unit
     set tolerance 0.5
-    set stack {}
-    foreach {x0 y0 x1 y1} $nplus { lappend stack [list $x0 $y0 $x1 $y1] }
-    while {[llength $stack]} {
-        lassign [lindex $stack end] x0 y0 x1 y1
-        set stack [lreplace $stack end end]
-        set x [expr {($x0 + $x1) / 2.0}]
-        set y [expr {($y0 + $y1) / 2.0}]
-        lassign [nearest_tie $x $y] distance qx qy index
-        if {$distance > $worst} {
-            set worst $distance
-            set worst_at [list $x $y $qx $qy]
+    set cells {}
+    foreach {x0 y0 x1 y1} $nplus { lappend cells [list $x0 $y0 $x1 $y1] }
+    set cells_left 2000000
+    while {[llength $cells]} {
+        set split {}
+        foreach cell $cells {
+            if {[incr cells_left -1] < 0} {
+                lappend problems "LU.b: the search for the farthest N+ point did not settle within 2000000 cells"
+                return
+            }
+            lassign $cell x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2.0}]
+            set y [expr {($y0 + $y1) / 2.0}]
+            lassign [nearest_tie $x $y] distance qx qy index
+            if {$distance > $worst} {
+                set worst $distance
+                set worst_at [list $x $y $qx $qy]
+            }
+            set bound [expr {min($distance + hypot($x1 - $x0, $y1 - $y0) / 2.0, [corner_bound $x0 $y0 $x1 $y1 $index])}]
+            if {$bound <= $worst + $tolerance} continue
+            if {$x1 - $x0 >= $y1 - $y0} {
+                lappend split [list $x0 $y0 $x $y1] [list $x $y0 $x1 $y1]
+            } else {
+                lappend split [list $x0 $y0 $x1 $y] [list $x0 $y $x1 $y1]
+            }
         }
-        set bound [expr {min($distance + hypot($x1 - $x0, $y1 - $y0) / 2.0, [corner_bound $x0 $y0 $x1 $y1 $index])}]
-        if {$bound <= $worst + $tolerance} continue
-        if {$x1 - $x0 >= $y1 - $y0} {
-            lappend stack [list $x0 $y0 $x $y1] [list $x $y0 $x1 $y1]
-        } else {
-            lappend stack [list $x0 $y0 $x1 $y] [list $x0 $y $x1 $y1]
-        }
+        set cells $split
     }
 
     lassign $worst_at x y qx qy
