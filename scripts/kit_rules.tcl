@@ -743,7 +743,7 @@ proc space_runs {slabs width reach} {
 proc measure_wide_space {} {
     global layers wide_rules dbu_um problems
     set found_metal 0
-    set found_wide 0
+    set found_facing 0
     set worst ""
     set worst_where ""
     dict for {layer rules} $wide_rules {
@@ -771,7 +771,7 @@ proc measure_wide_space {} {
                 foreach rule $rules {
                     lassign $rule width_um run_um space_um
                     foreach item [space_runs $slabs [expr {$width_um / $dbu_um}] $reach] {
-                        set found_wide 1
+                        set found_facing 1
                         lassign $item edge_a edge_b start line end
                         if {($end - $start) * $dbu_um <= $run_um} continue
                         lappend found [list [expr {($edge_b - $edge_a) * $dbu_um - $space_um}] $space_um {*}$item]
@@ -804,8 +804,8 @@ proc measure_wide_space {} {
         lappend problems "wide space: nothing drawn on Metal1 to Metal5 or TopMetal2 (8/0, 10/0, 30/0, 50/0, 67/0, 134/0)"
         return
     }
-    if {!$found_wide} {
-        lappend problems "wide space: no line on Metal1 to Metal5 or TopMetal2 is wide enough to come under the wide-metal rules"
+    if {!$found_facing} {
+        lappend problems "wide space: no line on Metal1 to Metal5 or TopMetal2 wide enough for the wide-metal rules faces another shape"
         return
     }
     if {$worst eq ""} {

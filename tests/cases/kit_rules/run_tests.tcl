@@ -43,6 +43,11 @@ proc expect_figure {case check name known} {
     check "$case: $name = $known (got $got)" {$code == 0 && $got ne "none" && abs($got - $known) < 0.0015}
 }
 
+proc expect_where {case check pattern} {
+    lassign [run_rules [layout $case] top $check] code figures output
+    check "$case: worst placed at '$pattern'" {$code == 0 && [regexp -line -- $pattern $output]}
+}
+
 proc expect_failure {label gds top check pattern} {
     lassign [run_rules $gds $top {*}$check] code figures output
     check "$label: fails with '$pattern'" {$code != 0 && [string match -nocase *$pattern* $output]}
@@ -81,6 +86,13 @@ expect_figure wide_worse_first wide_space wide_space_margin_um -0.02
 expect_figure wide_worse_last wide_space wide_space_margin_um -0.02
 expect_figure wide_worse_layer wide_space wide_space_margin_um -0.03
 
+# Where the worst lies, for the unequal pairs in both orders
+expect_where lu_worse_first lu_b {^lu_b_where: N\+ active at \(0\.000, [01]\.000\)}
+expect_where lu_worse_last lu_b {^lu_b_where: N\+ active at \(0\.000, 10[01]\.000\)}
+expect_where wide_worse_first wide_space {^wide_space_where: Metal1, space 0\.200 .* x 0\.500 to 0\.700 }
+expect_where wide_worse_last wide_space {^wide_space_where: Metal1, space 0\.200 .* x 20\.500 to 20\.700 }
+expect_where wide_worse_layer wide_space {^wide_space_where: Metal2, space 0\.210 }
+
 # Both checks in one run
 expect_figure both "" lu_b_worst_um 7.3
 expect_figure both "" wide_space_margin_um 0.04
@@ -111,6 +123,9 @@ expect_failure "missing top cell" $good nowhere lu_b "top cell nowhere"
 expect_failure "no substrate tie" [layout lu_no_tie] top lu_b "no substrate tie"
 expect_failure "no N+ active" [layout lu_no_nplus] top lu_b "no N+ active"
 expect_failure "no metal" $good top wide_space "nothing drawn on Metal1"
+expect_failure "no Activ" [layout m1_space_0p21] top lu_b "no Activ"
+expect_failure "lone wide line" [layout m1_alone] top wide_space "faces another shape"
+expect_failure "IND over TopMetal2" [layout tm2_inductor] top wide_space "IND"
 expect_failure "45-degree edge" [layout m1_diagonal] top wide_space "non-Manhattan"
 
 puts "$passed passed, $failed failed"
