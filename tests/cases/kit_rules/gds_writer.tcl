@@ -1,5 +1,5 @@
 # Writes the small layouts of the kit-rule tests as GDS. A case file is Tcl calling
-# cell, box, polygon, path, sref and aref, with coordinates in um on a 1 nm grid.
+# cell, box, boxrecord, polygon, path, sref and aref, with coordinates in um on a 1 nm grid.
 
 namespace eval gds_writer {
     variable layer_numbers {
@@ -49,9 +49,10 @@ proc gds_writer::add {element} {
     dict append cells $current $element
 }
 
-proc gds_writer::placement {angle mirror} {
+proc gds_writer::placement {angle mirror magnification} {
     set strans [expr {$mirror ? 0x8000 : 0}]
     set out [record 0x1a 1 [binary format Su $strans]]
+    if {$magnification != 1} { append out [record 0x1b 5 [real8 $magnification]] }
     if {$angle != 0} { append out [record 0x1c 5 [real8 $angle]] }
     return $out
 }
@@ -67,6 +68,12 @@ proc box {layer x0 y0 x1 y1} {
     polygon $layer $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1
 }
 
+# A GDS BOX element rather than a BOUNDARY
+proc boxrecord {layer x0 y0 x1 y1} {
+    lassign [dict get $gds_writer::layer_numbers $layer] number boxtype
+    gds_writer::add [gds_writer::record 0x2d 0][gds_writer::record 0x0d 2 [binary format S $number]][gds_writer::record 0x2e 2 [binary format S $boxtype]][gds_writer::xy [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0]][gds_writer::record 0x11 0]
+}
+
 proc polygon {layer args} {
     lappend args [lindex $args 0] [lindex $args 1]
     gds_writer::add [gds_writer::record 0x08 0][gds_writer::layer $layer][gds_writer::xy $args][gds_writer::record 0x11 0]
@@ -76,14 +83,14 @@ proc path {layer width type args} {
     gds_writer::add [gds_writer::record 0x09 0][gds_writer::layer $layer][gds_writer::record 0x21 2 [binary format S $type]][gds_writer::record 0x0f 3 [binary format I [gds_writer::nm $width]]][gds_writer::xy $args][gds_writer::record 0x11 0]
 }
 
-proc sref {name x y {angle 0} {mirror 0}} {
-    gds_writer::add [gds_writer::record 0x0a 0][gds_writer::record 0x12 6 $name][gds_writer::placement $angle $mirror][gds_writer::xy [list $x $y]][gds_writer::record 0x11 0]
+proc sref {name x y {angle 0} {mirror 0} {magnification 1}} {
+    gds_writer::add [gds_writer::record 0x0a 0][gds_writer::record 0x12 6 $name][gds_writer::placement $angle $mirror $magnification][gds_writer::xy [list $x $y]][gds_writer::record 0x11 0]
 }
 
 # Columns step along x and rows along y before the cell's own rotation
 proc aref {name columns rows x y column_pitch row_pitch {angle 0} {mirror 0}} {
     set lattice [list $x $y [expr {$x + $columns * $column_pitch}] $y $x [expr {$y + $rows * $row_pitch}]]
-    gds_writer::add [gds_writer::record 0x0b 0][gds_writer::record 0x12 6 $name][gds_writer::placement $angle $mirror][gds_writer::record 0x13 2 [binary format SS $columns $rows]][gds_writer::xy $lattice][gds_writer::record 0x11 0]
+    gds_writer::add [gds_writer::record 0x0b 0][gds_writer::record 0x12 6 $name][gds_writer::placement $angle $mirror 1][gds_writer::record 0x13 2 [binary format SS $columns $rows]][gds_writer::xy $lattice][gds_writer::record 0x11 0]
 }
 
 # Case file to GDS file

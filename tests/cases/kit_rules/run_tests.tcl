@@ -63,6 +63,7 @@ expect_figure lu_layers lu_b lu_b_worst_um 12.0
 expect_figure lu_polygon lu_b lu_b_worst_um [expr {hypot(19.5, 10.5)}]
 expect_figure lu_hierarchy lu_b lu_b_worst_um [expr {hypot(30, 3)}]
 expect_figure lu_nested lu_b lu_b_worst_um [expr {hypot(13, 5)}]
+expect_figure lu_magnified lu_b lu_b_worst_um [expr {hypot(14, 1)}]
 
 # Wide-metal spacing
 expect_figure m1_space_0p21 wide_space wide_space_margin_um -0.01
