@@ -12,9 +12,10 @@ include mk/*.mk
 sim: all
 	signoff sim signoff/rumzo.toml macro --corner tt
 
-# what CI runs: sign-off, then the project's own tests, whose count closes the output
+# what CI runs: sign-off, the drawn column's LU.b and wide-metal figures, then the project's
+# own tests, whose count closes the output
 test: all
-	status=0; $(MAKE) signoff || status=1; $(MAKE) unit || status=1; exit $$status
+	status=0; $(MAKE) signoff || status=1; $(MAKE) kit-rules || status=1; $(MAKE) unit || status=1; exit $$status
 
 signoff: all
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done

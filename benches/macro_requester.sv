@@ -34,7 +34,10 @@ module rumzo_requester #(
     return !s[4];
   endfunction
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The requester works on the falling edge, so the next request is in place half a cycle
+  // after READY rises, as from a controller that holds it ready. On the rising edge every
+  // access waited two idle cycles, a fifth of the macro's simulation time.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state   <= Start;
       step    <= '0;

@@ -220,6 +220,28 @@ the six control buffers and 91 nA in the ladder. At tt the total is 220 nA, 146 
 the cells. A fixed fraction of VDD is kept as the idle level for now, because the replica bank
 does not meet hold and standby together (above). Open.
 
+## Column layout
+
+**Wiring drawn into a device cell.** After the kit's generator makes a transistor, Magic's edit
+cell is that device, so the next shapes landed inside it and were copied wherever the device was
+placed. The layout script now loads the cell being drawn again after every generated device.
+
+**Pads 5 nm off.** Pad centres were first taken from the midpoints of the generator's 5 nm label
+boxes. The poly joining M3 to M4 then came 0.065 um from M4's diffusion (Gat.d). The script uses
+the label's lower-left corner.
+
+**Metal1 minimum area (M1.d).** Contacts with only a via, and contacts shared by two devices, were
+under 0.09 um2. The shared N contact of M4 and M5 had no room to grow, so M4 and M5 are separate
+devices joined by Metal1 and every pad widens away from the gate contacts.
+
+**A bounding box in the wrong units.** An early bitcell and an early amplifier carried a
+FIXED_BBOX property that made them hundreds of micrometres across, and signoff reported an area of
+1.43e7 um2 for the amplifier with no other complaint. The property is not set any more.
+
+**A write driver in one row.** The first column was 20.4 um wide. The write driver is now two
+rows of six devices with Metal2 links between their Metal3 channels, and the column is 13.5 um
+wide.
+
 ## Benches and tools
 
 **A d_cosim library rewritten during a run.** make copied a new library over one that a running
