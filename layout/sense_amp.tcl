@@ -222,9 +222,12 @@ proc sense_amp::trunk {x ys} {
 
 
 # Matched pair as two fingers each in A B B A order between shorted dummies.
-# The B gates are joined by a line between them and the A gates by a loop over
-# it; the A-B bridges are the common node, the B-B bridge is B's drain.
-proc sense_amp::quad {model y0 w l xs names inner_x outer_x} {
+# The B gates are joined by a line between them and the A gates by a loop over it.
+# Shared style: the A-B bridges are the common node and the B-B bridge is B's drain.
+# Facing style: the B-B bridge and the outer strips are the common node, and each
+# drain strip faces a drain strip of the other device, so that both drains see the
+# same neighbours.
+proc sense_amp::quad {model y0 w l xs names inner_x outer_x style} {
     variable pins
     lassign $names dummy1 a1 b1 b2 a2 dummy2
     foreach name $names x $xs {
@@ -233,9 +236,16 @@ proc sense_amp::quad {model y0 w l xs names inner_x outer_x} {
     dummy $dummy1 L $y0
     dummy $dummy2 R $y0
     set y [expr {$y0 + 0.95}]
-    set common [list [bridge $a1 R $b1 L $y0] [bridge $b2 R $a2 L $y0]]
-    set middle [bridge $b1 R $b2 L $y0]
-    foreach x [concat $common $middle] {via1 $x $y}
+    if {$style eq "shared"} {
+        set common [lmap x [list [bridge $a1 R $b1 L $y0] [bridge $b2 R $a2 L $y0]] {list $x $y}]
+        set b_drain [list [list [bridge $b1 R $b2 L $y0] $y]]
+        set a_drain [list [strip_via $a1 L $y0] [strip_via $a2 R $y0]]
+    } else {
+        set common [list [strip_via $a1 L $y0] [list [bridge $b1 R $b2 L $y0] $y] [strip_via $a2 R $y0]]
+        set b_drain [list [strip_via $b1 L $y0] [strip_via $b2 R $y0]]
+        set a_drain [list [strip_via $a1 R $y0] [strip_via $a2 L $y0]]
+    }
+    foreach point [concat $common $b_drain] {via1 {*}$point}
 
     lassign [dict get $pins $b1 G] x1 gy1
     lassign [dict get $pins $b2 G] x3 gy3 x4 gy4
@@ -250,10 +260,7 @@ proc sense_amp::quad {model y0 w l xs names inner_x outer_x} {
     paint_box m1 [expr {$x1 - 0.05}] [expr {$gy1 + 0.55}] [expr {$x4 + 0.05}] $loop
     via1 $outer_x [expr {$gy1 + 0.7}]
 
-    return [dict create \
-        common [lmap x $common {list $x $y}] \
-        middle [list $middle $y] \
-        outer [list [strip_via $a1 L $y0] [strip_via $a2 R $y0]] \
+    return [dict create common $common a_drain $a_drain b_drain $b_drain \
         inner_gate [list $inner_x [expr {$gy1 + 0.19}]] \
         outer_gate [list $outer_x [expr {$gy1 + 0.7}]]]
 }
@@ -270,6 +277,14 @@ proc sense_amp::column {n p yn yp {dside L} {gside R}} {
     lassign [lindex $gate 0] x y1
     vwire m2 $x $y1 [lindex $gate 1 1]
     return [list [lindex $drain 0 0] [lindex $gate 0 0]]
+}
+
+# NMOS below, PMOS above, one column of the list xs each
+proc sense_amp::place_columns {xs table yn yp} {
+    foreach {col nname nw pname pw} $table {
+        device $nname sg13_lv_nmos [lindex $xs $col] [expr {$yn + 0.85}] $nw 0.13
+        device $pname sg13_lv_pmos [lindex $xs $col] [expr {$yp + 0.85}] $pw 0.13
+    }
 }
 
 # x of a column's drain (L) or gate (R) line
@@ -289,78 +304,18 @@ proc sense_amp_draw {} {
         set ports [dict create]
         set n sg13_lv_nmos
         set p sg13_lv_pmos
-        set top 35.8
-
-        # Enable and sample logic: NMOS row, PMOS row
-        set yn 0.6
-        set yp 6.9
-        rail n $yn
-        rail p $yp
-        well [expr {$yp - 0.31}] 10.6
-        set dn [expr {$yn + 0.85}]
-        set dp [expr {$yp + 0.85}]
-        set k {1.45 2.5 3.55 4.6 5.65 6.7}
-        device xne $n [lindex $k 0] $dn 1.5 0.13
-        device xpe $p [lindex $k 0] $dp 2.5 0.13
-        device xnen $n [lindex $k 1] $dn 0.6 0.13
-        device xpen $p [lindex $k 1] $dp 1.0 0.13
-        device xnsb $n [lindex $k 2] $dn 0.3 0.13
-        device xpsb $p [lindex $k 2] $dp 0.6 0.13
-        device xns1 $n [lindex $k 3] $dn 0.3 0.13
-        device xps1 $p [lindex $k 3] $dp 0.6 0.13
-        device xns2 $n [lindex $k 4] $dn 0.3 0.13
-        device xps2 $p [lindex $k 4] $dp 0.6 0.13
-        device xt2 $n [lindex $k 5] $dn 2.0 0.13
-
-        set enb [column xne xpe $yn $yp]
-        set en [column xnen xpen $yn $yp]
-        set smpb [column xnsb xpsb $yn $yp]
-
-        # NOR: series PMOS joined by a bridge, the parallel NMOS drains rise to SMP
-        to_rail xns1 L $yn
-        to_rail xps1 L $yp
-        set sa_en_2 [gate_via xns1 L]
-        vwire m2 [at xns1 L] [lindex $sa_en_2 1] [lindex [gate_via xps1 L] 1]
-        set smp_1 [strip_via xns1 R $yn]
-        bridge xps1 R xps2 L $yp
-        to_rail xns2 L $yn
-        set en_2 [gate_via xns2 L]
-        vwire m2 [at xns2 L] [lindex $en_2 1] [lindex [gate_via xps2 L] 1]
-        set smp_2 [strip_via xns2 R $yn]
-        vwire m2 [at xns2 R] [lindex $smp_2 1] [lindex [strip_via xps2 R $yp] 1]
-
-        to_rail xt2 R $yn
-        set t2_1 [strip_via xt2 L $yn]
-        set en_3 [gate_via xt2 R]
-
-        set y 4.35
-        foreach net {sa_en enb en smp smpb t2} {
-            set track($net,logic) $y
-            set y [expr {$y + 0.42}]
-        }
-        set sa_en_x [lindex $enb 1]
-        track $track(sa_en,logic) [list [list $sa_en_x $track(sa_en,logic)] [list [at xns1 L] $track(sa_en,logic)]]
-        track $track(enb,logic) [list [list [lindex $enb 0] $track(enb,logic)] [list [lindex $en 1] $track(enb,logic)]] 8.0
-        track $track(en,logic) [list [list [lindex $en 0] $track(en,logic)] [list [at xns2 L] $track(en,logic)] $en_3]
-        track $track(smp,logic) [list [list [lindex $smpb 1] $track(smp,logic)] $smp_1 [list [at xns2 R] $track(smp,logic)]] 8.45
-        track $track(smpb,logic) [list [list [lindex $smpb 0] $track(smpb,logic)]] 8.9
-        track $track(t2,logic) [list $t2_1] 7.55
-
-        # SA_EN enters from below on the enable inverter's gate line
-        vwire m2 $sa_en_x 0.15 $track(sa_en,logic)
-        paint_box m2 [expr {$sa_en_x - 0.1}] 0 [expr {$sa_en_x + 0.1}] 0.4
-        dict set ports SA_EN [port_label SA_EN metal2 [expr {$sa_en_x - 0.1}] 0 [expr {$sa_en_x + 0.1}] 0.4 3]
+        set top 32.54
 
         # Output stage: set-reset latch, output driver and the OUTP, OUTN buffers
-        set yn 11.2
-        set yp 15.9
+        set yn 0.8
+        set yp 3.2
+        set supply [list $yp $yn]
         rail n $yn
         rail p $yp
-        well [expr {$yp - 0.31}] 18.1
+        well [expr {$yp - 0.31}] 5.4
         set dn [expr {$yn + 0.85}]
-        set dp [expr {$yp + 0.85}]
         set k {0.95 1.99 3.03 4.07 5.11 6.15 7.19 8.23 9.27}
-        foreach {col nname nw pname pw} {
+        place_columns $k {
             0 xno 0.4 xpo 0.8
             1 xnzi 0.3 xpzi 0.6
             2 xnzd 0.3 xpzd 0.6
@@ -368,18 +323,16 @@ proc sense_amp_draw {} {
             4 xnk2 0.3 xpk2 0.3
             7 xnbn 0.3 xpbn 0.8
             8 xnbp 0.3 xpbp 0.8
-        } {
-            device $nname $n [lindex $k $col] $dn $nw 0.13
-            device $pname $p [lindex $k $col] $dp $pw 0.13
-        }
+        } $yn $yp
         device xz1 $n [lindex $k 5] $dn 0.8 0.13
         device xz2 $n [lindex $k 6] $dn 0.8 0.13
 
-        set y 13.75
-        foreach net {zi zb z outnb outpb} {
-            set track($net,out) $y
-            set y [expr {$y + 0.42}]
-        }
+        # tracks run over the rows, spaced so that complementary nodes do not sit side by side
+        set track(zi,out) [expr {$yn + 0.9}]
+        set track(zb,out) [expr {$yn + 1.74}]
+        set track(z,out) [expr {$yp + 0.9}]
+        set track(outnb,out) [expr {$yp + 1.74}]
+        set track(outpb,out) [expr {$yp + 2.16}]
 
         # DOUT: both drains on one line down to the cell's bottom edge
         to_rail xno R $yn
@@ -413,22 +366,22 @@ proc sense_amp_draw {} {
             [list [lindex $k2 1] $track(zb,out)] $zb_2]
         track $track(z,out) [list [list [lindex $z_1 0] $track(z,out)] [list [lindex $zd 1] $track(z,out)] \
             [list [lindex $k1 1] $track(z,out)] [list [lindex $k2 0] $track(z,out)] $z_2]
-        track $track(outnb,out) [list $outnb_2 [list [lindex $outnb 0] $track(outnb,out)]]
-        track $track(outpb,out) [list $outpb_2 [list [lindex $outpb 0] $track(outpb,out)]]
+        track $track(outnb,out) [list $outnb_2 [list [lindex $outnb 0] [expr {$yp + 0.95}]]]
+        track $track(outpb,out) [list $outpb_2 [list [lindex $outpb 0] [expr {$yp + 0.95}]]]
         set outn_x [lindex $outnb 1]
         set outp_x [lindex $outpb 1]
 
         # Latch NMOS: xln1 and xln2 as two 1 um fingers each in A B B A order,
         # with shorted dummies at both ends
-        set y3 18.6
+        set y3 5.8
         rail n $y3
         set latch [quad $n $y3 1.0 0.6 {1.25 2.75 4.25 5.75 7.25 8.75} \
-            {xdl1 xln1a xln2a xln2b xln1b xdl2} 5.46 5.0]
+            {xdl1 xln1a xln2a xln2b xln1b xdl2} 5.46 5.0 shared]
 
         # Second stage and latch PMOS, mirrored about the middle, and the tail
-        set y4 23.2
+        set y4 10.4
         rail p $y4
-        well [expr {$y4 - 0.31}] 30.9
+        well [expr {$y4 - 0.31}] 18.94
         set d4 [expr {$y4 + 0.85}]
         foreach {name x w l side} {
             xm1 2.5 2.0 0.13 L
@@ -451,27 +404,27 @@ proc sense_amp_draw {} {
         set tail_a [strip_via xtail L $y4]
         set enb_a [gate_via xtail R]
 
-        set track(outp,latch) 21.85
-        set track(outn,latch) 22.27
-        set track(t2,latch) 22.69
+        set track(outp,latch) 9.05
+        set track(outn,latch) 9.47
+        set track(t2,latch) 9.89
         lassign [dict get $latch inner_gate] outp_g outp_gy
         vwire m2 $outp_g $outp_gy [lindex $outp_e 1]
-        track $track(outp,latch) [concat [dict get $latch outer] [list $outp_c $outp_d \
+        track $track(outp,latch) [concat [dict get $latch a_drain] [list $outp_c $outp_d \
             [list $outp_g $track(outp,latch)] [list $outp_x $track(outp,latch)]]]
         vwire m2 $outp_x $track(outp,latch) [lindex [gate_via xpbp R] 1]
-        track $track(outn,latch) [list [dict get $latch middle] $outn_c $outn_d $outn_g \
-            [list $outn_x $track(outn,latch)]]
+        track $track(outn,latch) [concat [dict get $latch b_drain] [list $outn_c $outn_d $outn_g \
+            [list $outn_x $track(outn,latch)]]]
         vwire m2 $outn_x $track(outn,latch) [lindex [gate_via xpbn R] 1]
-        track $track(t2,latch) [dict get $latch common] 7.55
+        track $track(t2,latch) [dict get $latch common] 7.8
 
         # Input pair: xin1 and xin2 as two 1 um fingers each in A B B A order, dummies at the ends
-        set y7 28.7
+        set y7 16.74
         rail p $y7
         set pair [quad $p $y7 1.0 0.3 {2.025 3.215 4.405 5.595 6.785 7.975} \
-            {xdi1 xin1a xin2a xin2b xin1b xdi2} 5.3 4.7]
+            {xdi1 xin1a xin2a xin2b xin1b xdi2} 5.3 4.7 facing]
 
         # Samplers, the injection twin and its mirror dummy, and the first-stage resets
-        set y8 32.4
+        set y8 20.44
         rail n $y8
         set d8 [expr {$y8 + 0.85}]
         foreach {name x w} {xr1 1.4 0.3 xsd 2.8 0.15 xs1 4.0 0.15 xs2 6.0 0.15 xds 7.2 0.15 xr2 8.6 0.3} {
@@ -501,31 +454,114 @@ proc sense_amp_draw {} {
         set smp_b [gate_via xs2 L]
         set smpb_a [gate_via xsd L]
 
-        set track(d1,pair) 26.95
-        set track(d2,pair) 27.37
-        set track(tail,pair) 27.79
-        set track(enb,pair) 28.21
-        track $track(d1,pair) [concat [list $d1_a $d1_d] [dict get $pair outer]]
-        track $track(d2,pair) [list $d2_a [dict get $pair middle] $d2_d]
-        track $track(tail,pair) [concat [list $tail_a] [dict get $pair common]]
-        track $track(enb,pair) [list $enb_a] 8.0
+        # D1 and D2 side by side between two VDD shields, with mirrored spans
+        set shield_low 14.15
+        set track(d1,pair) 14.57
+        set track(d2,pair) 14.99
+        set shield_high 15.41
+        set track(tail,pair) 15.83
+        set track(enb,pair) 16.25
+        track $track(d1,pair) [concat [list $d1_a $d1_d] [dict get $pair a_drain]]
+        track $track(d2,pair) [concat [list $d2_a $d2_d] [dict get $pair b_drain]]
+        track $track(tail,pair) [concat [list $tail_a] [dict get $pair common]] [expr {$width - [lindex $tail_a 0]}]
+        track $track(enb,pair) [list $enb_a] 8.8
+        foreach y [list $shield_low $shield_high] {
+            hwire m3 $y 0.2 [expr {$width - 0.2}]
+            via3 0.2 $y
+        }
 
-        set track(g,pair) 31.95
+        set track(g,pair) 19.99
         track $track(g,pair) [list $g1_a [dict get $pair outer_gate]] 2.75
         track $track(g,pair) [list $g2_a [dict get $pair inner_gate]] 7.25
 
-        set track(smp,top) 34.45
-        set track(smpb,top) 34.87
-        set track(enb,top) 35.29
-        track $track(smp,top) [list $smp_a $smp_b] 8.45
-        track $track(smpb,top) [list $smpb_a] 8.9
-        track $track(enb,top) [list $enb_b $enb_c] 8.0
+        # Enable and sample logic above the samplers, so SMP and SMPB stay short
+        set track(bl,top) 22.49
+        set track(smp,top) 22.91
+        set track(smpb,top) 23.33
+        set track(enb,top) 23.75
+        set yn 24.24
+        set yp 27.84
+        rail n $yn
+        rail p $yp
+        well [expr {$yp - 0.31}] [expr {$yp + 3.7}]
+        set dn [expr {$yn + 0.85}]
+        set k {1.4 2.45 3.5 4.55 5.6 6.65}
+        place_columns $k {
+            0 xne 1.5 xpe 2.5
+            1 xnen 0.6 xpen 1.0
+            2 xnsb 0.3 xpsb 0.6
+            3 xns1 0.3 xps1 0.6
+            4 xns2 0.3 xps2 0.6
+        } $yn $yp
+        device xt2 $n [lindex $k 5] $dn 2.0 0.13
 
-        # BL and VREF rise straight to the top edge
-        vwire m2 $bl_x [expr {$y8 + 0.95}] [expr {$top - 0.15}]
-        vwire m2 $vref_x [expr {$y8 + 0.95}] [expr {$top - 0.15}]
-        dict set ports BL [port_label BL metal2 [expr {$bl_x - 0.1}] [expr {$top - 0.4}] [expr {$bl_x + 0.1}] $top 1]
-        dict set ports VREF [port_label VREF metal2 [expr {$vref_x - 0.1}] [expr {$top - 0.4}] [expr {$vref_x + 0.1}] $top 2]
+        set enb [column xne xpe $yn $yp]
+        set en [column xnen xpen $yn $yp]
+        set smpb [column xnsb xpsb $yn $yp]
+        vwire m2 [lindex $enb 0] $track(enb,top) [expr {$yn + 0.95}]
+        vwire m2 [lindex $smpb 0] $track(smpb,top) [expr {$yn + 0.95}]
+
+        # NOR: series PMOS joined by a bridge, the parallel NMOS drains on SMP
+        to_rail xns1 L $yn
+        to_rail xps1 L $yp
+        set sa_en_2 [gate_via xns1 L]
+        vwire m2 [at xns1 L] [lindex $sa_en_2 1] [lindex [gate_via xps1 L] 1]
+        set smp_1 [strip_via xns1 R $yn]
+        bridge xps1 R xps2 L $yp
+        to_rail xns2 L $yn
+        set en_2 [gate_via xns2 L]
+        vwire m2 [at xns2 L] [lindex $en_2 1] [lindex [gate_via xps2 L] 1]
+        set smp_2 [strip_via xns2 R $yn]
+        vwire m2 [at xns2 R] [lindex $smp_2 1] [lindex [strip_via xps2 R $yp] 1]
+
+        to_rail xt2 R $yn
+        set t2_1 [strip_via xt2 L $yn]
+        set en_3 [gate_via xt2 R]
+
+        set track(t2,logic) [expr {$yn + 0.9}]
+        set track(smp,logic) [expr {$yn + 1.62}]
+        set track(enb,logic) [expr {$yn + 2.46}]
+        set track(sa_en,logic) [expr {$yp + 1.0}]
+        set track(en,logic) [expr {$yp + 1.84}]
+        set sa_en_x [lindex $enb 1]
+        track $track(sa_en,logic) [list [list $sa_en_x $track(sa_en,logic)] [list [at xns1 L] $track(sa_en,logic)]] 0.85
+        track $track(enb,logic) [list [list [lindex $enb 0] $track(enb,logic)] [list [lindex $en 1] $track(enb,logic)]]
+        track $track(en,logic) [list [list [lindex $en 0] [expr {$yp + 0.95}]] [list [at xns2 L] $track(en,logic)] $en_3]
+        track $track(smp,logic) [list [list [lindex $smpb 1] $track(smp,logic)] $smp_1 [list [at xns2 R] $track(smp,logic)]]
+        track $track(t2,logic) [list $t2_1] 7.8
+
+        track $track(smp,top) [list $smp_a $smp_b [list [lindex $smp_1 0] $track(smp,top)]]
+        vwire m2 [lindex $smp_1 0] $track(smp,top) [lindex $smp_1 1]
+        track $track(smpb,top) [list $smpb_a [list [lindex $smpb 0] $track(smpb,top)]]
+        track $track(enb,top) [list $enb_b $enb_c] 8.8
+
+        # BL and VREF cross the logic on the fourth metal between grounded shields
+        set top_slot [expr {$top - 0.45}]
+        foreach {name x index} [list BL $bl_x 1 VREF $vref_x 2] {
+            vwire m2 $x [expr {$y8 + 0.95}] $track(bl,top)
+            foreach y [list $track(bl,top) $top_slot] {
+                paint_box m3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+            }
+            via2 $x $track(bl,top)
+            via3 $x $track(bl,top)
+            vwire m4 $x $track(bl,top) $top_slot
+            via3 $x $top_slot
+            via2 $x $top_slot
+            vwire m2 $x $top_slot [expr {$top - 0.15}]
+            foreach shield [list [expr {$x - 0.45}] [expr {$x + 0.45}]] {
+                paint_box m4 [expr {$shield - 0.1}] [expr {$track(bl,top) - 0.15}] [expr {$shield + 0.1}] [expr {$top_slot + 0.15}]
+                via3 $shield [expr {$yn + 0.25}]
+            }
+            dict set ports $name [port_label $name metal2 [expr {$x - 0.1}] [expr {$top - 0.4}] [expr {$x + 0.1}] $top $index]
+        }
+
+        # SA_EN enters from below and climbs to the logic on a trunk at the left edge
+        set sa_en_stub 1.5
+        paint_box m2 [expr {$sa_en_stub - 0.1}] 0 [expr {$sa_en_stub + 0.1}] 0.75
+        paint_box m3 0.7 0.05 [expr {$sa_en_stub + 0.15}] 0.45
+        via2 $sa_en_stub 0.25
+        via3 0.85 0.25
+        dict set ports SA_EN [port_label SA_EN metal2 [expr {$sa_en_stub - 0.1}] 0 [expr {$sa_en_stub + 0.1}] 0.4 3]
 
         # Sample capacitors side by side on one bottom plate, top plates brought
         # down to the G1 and G2 tracks through the upper metals
@@ -552,16 +588,16 @@ proc sense_amp_draw {} {
         paint_box m4 4.8 $y8 5.2 [expr {$y8 + 0.5}]
 
         # Trunks
-        trunk 0.2 [list 7.15 [expr {$y7 + 0.25}]]
-        trunk 9.75 [list 0.85 [expr {$y8 + 0.25}]]
-        trunk 8.0 [list $track(enb,logic) $track(enb,pair) $track(enb,top)]
-        trunk 8.45 [list $track(smp,logic) $track(smp,top)]
-        trunk 8.9 [list $track(smpb,logic) $track(smpb,top)]
-        trunk 7.55 [list $track(t2,logic) $track(t2,latch)]
+        trunk 0.2 [list 3.45 [expr {$yp + 0.25}]]
+        trunk 9.75 [list 1.05 [expr {$yn + 0.25}]]
+        trunk 8.8 [list $track(enb,pair) $track(enb,top)]
+        trunk 0.85 [list 0.25 $track(sa_en,logic)]
+        trunk 7.8 [list $track(t2,latch) $track(t2,logic)]
 
-        # Supply ports on the enable block's straps
-        dict set ports VDD [port_label VDD metal3 0 6.9 $width 7.4 5]
-        dict set ports VSS [port_label VSS metal3 0 0.6 $width 1.1 6]
+        # Supply ports on the output stage's straps
+        foreach name {VDD VSS} y $supply index {5 6} {
+            dict set ports $name [port_label $name metal3 0 $y $width [expr {$y + 0.5}] $index]
+        }
 
         # Bring the finished cell back to the origin
         box values [expr {$offset - 5}]um -5um [expr {$offset + $width + 5}]um [expr {$top + 5}]um
