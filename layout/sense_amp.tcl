@@ -292,6 +292,49 @@ proc sense_amp::at {name side} {
     return [lindex [strip $name $side] 0]
 }
 
+# Rows turned over: a PMOS row hangs from its rail at yr, with the poly contacts
+# at the bottom, where they meet those of the NMOS row below.
+proc sense_amp::to_top_rail {name side yr} {
+    lassign [strip $name $side] x lo hi
+    paint_box m1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $yr
+}
+
+proc sense_amp::strip_via_top {name side yr} {
+    lassign [strip $name $side] x lo hi
+    set y [expr {$yr - 0.45}]
+    via1 $x $y
+    paint_box m1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] [expr {$y + 0.15}]
+    return [list $x $y]
+}
+
+# short second-metal stub, widened rather than lengthened to reach the minimum area
+proc sense_amp::stub {x y1 y2} {
+    set lo [expr {min($y1, $y2) - 0.15}]
+    set hi [expr {max($y1, $y2) + 0.15}]
+    set half [expr {max(0.1, 0.075 / ($hi - $lo))}]
+    paint_box m2 [expr {$x - $half}] $lo [expr {$x + $half}] $hi
+}
+
+# NMOS and turned-over PMOS of one column: drains on a second-metal line, gates
+# joined in poly and first metal between the rows, with a via over the sources
+proc sense_amp::stack {n p yn yr} {
+    variable pins
+    set drain [list [strip_via $n L $yn] [strip_via_top $p L $yr]]
+    vwire m2 [lindex $drain 0 0] [lindex $drain 0 1] [lindex $drain 1 1]
+    to_rail $n R $yn
+    to_top_rail $p R $yr
+    lassign [dict get $pins $n G] x1 ny1 x2 ny2
+    lassign [dict get $pins $p G] x3 py1 x4 py2
+    set x [at $n R]
+    set low [expr {[dict get $pins $n top] + 0.26}]
+    set high [expr {[lindex [dict get $pins $p L] 1] - 0.07 - 0.26}]
+    set y [expr {($low + $high) / 2.0}]
+    paint_box poly [expr {$x1 - 0.07}] $ny2 [expr {$x2 + 0.07}] $py1
+    paint_box m1 [expr {$x1 - 0.05}] $ny1 [expr {$x + 0.15}] $py2
+    via1 $x $y
+    return [list [lindex $drain 0 0] [list $x $y]]
+}
+
 proc sense_amp_draw {} {
     load sense_amp -silent
     box values -1000um -1000um 1000um 1000um
@@ -308,51 +351,67 @@ proc sense_amp_draw {} {
 
         # Output stage: set-reset latch, output driver and the OUTP, OUTN buffers
         set yn 0.8
-        set yp 3.2
-        set supply [list $yp $yn]
+        set yr 4.3
+        set supply [list $yr $yn]
         rail n $yn
-        rail p $yp
-        well [expr {$yp - 0.31}] 5.4
-        set dn [expr {$yn + 0.85}]
+        rail p $yr
+        well [expr {$yn + 2.0}] [expr {$yr + 0.81}]
         set k {0.95 1.99 3.03 4.07 5.11 6.15 7.19 8.23 9.27}
-        place_columns $k {
+        foreach {col nname nw pname pw} {
             0 xno 0.4 xpo 0.8
             1 xnzi 0.3 xpzi 0.6
             2 xnzd 0.3 xpzd 0.6
             3 xnk1 0.3 xpk1 0.3
             4 xnk2 0.3 xpk2 0.3
+            5 xz1 0.8 {} 0
+            6 xz2 0.8 {} 0
             7 xnbn 0.3 xpbn 0.8
             8 xnbp 0.3 xpbp 0.8
-        } $yn $yp
-        device xz1 $n [lindex $k 5] $dn 0.8 0.13
-        device xz2 $n [lindex $k 6] $dn 0.8 0.13
+        } {
+            device $nname $n [lindex $k $col] [expr {$yn + 0.85}] $nw 0.13
+            if {$pname ne ""} {
+                device $pname $p [lindex $k $col] [expr {$yr - 0.35 - $pw}] $pw 0.13 bottom
+            }
+        }
 
-        # tracks run over the rows, spaced so that complementary nodes do not sit side by side
-        set track(zi,out) [expr {$yn + 0.9}]
+        # tracks over the rows, with complementary nodes apart
+        set track(zi,out) [expr {$yn + 1.32}]
         set track(zb,out) [expr {$yn + 1.74}]
-        set track(z,out) [expr {$yp + 0.9}]
-        set track(outnb,out) [expr {$yp + 1.74}]
-        set track(outpb,out) [expr {$yp + 2.16}]
+        set track(outpb,out) [expr {$yn + 2.16}]
+        set track(z,out) [expr {$yn + 2.58}]
+        set track(outnb,out) [expr {$yn + 3.0}]
 
-        # DOUT: both drains on one line down to the cell's bottom edge
+        # DOUT: both drains on one line down to the cell's bottom edge. The two
+        # gates of this column differ, so their vias are set apart.
         to_rail xno R $yn
-        to_rail xpo R $yp
+        to_top_rail xpo R $yr
         set dout_x [at xno L]
         strip_via xno L $yn
-        vwire m2 $dout_x 0.15 [lindex [strip_via xpo L $yp] 1]
+        vwire m2 $dout_x 0.15 [lindex [strip_via_top xpo L $yr] 1]
         paint_box m2 [expr {$dout_x - 0.1}] 0 [expr {$dout_x + 0.1}] 0.4
         dict set ports DOUT [port_label DOUT metal2 [expr {$dout_x - 0.1}] 0 [expr {$dout_x + 0.1}] 0.4 4]
-        set zi_1 [gate_via xno R]
-        set z_1 [gate_via xpo R]
-        vwire m2 [lindex $zi_1 0] [lindex $zi_1 1] $track(zi,out)
-        vwire m2 [lindex $z_1 0] [lindex $z_1 1] $track(z,out)
+        set x [at xno R]
+        set zi_1 [list $x [expr {$yn + 1.51}]]
+        set z_1 [list $x [expr {$yn + 2.02}]]
+        lassign [dict get $pins xno G] x1 y1 x2 y2
+        paint_box m1 [expr {$x1 - 0.05}] [expr {[lindex $zi_1 1] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $zi_1 1] + 0.15}]
+        lassign [dict get $pins xpo G] x1 y1 x2 y2
+        paint_box m1 [expr {$x1 - 0.05}] [expr {[lindex $z_1 1] - 0.15}] [expr {$x + 0.15}] $y2
+        via1 {*}$zi_1
+        via1 {*}$z_1
+        stub $x [lindex $zi_1 1] $track(zi,out)
+        stub $x [lindex $z_1 1] $track(z,out)
 
-        set zi [column xnzi xpzi $yn $yp]
-        set zd [column xnzd xpzd $yn $yp]
-        set k1 [column xnk1 xpk1 $yn $yp]
-        set k2 [column xnk2 xpk2 $yn $yp]
-        set outnb [column xnbn xpbn $yn $yp]
-        set outpb [column xnbp xpbp $yn $yp]
+        set zi [stack xnzi xpzi $yn $yr]
+        set zd [stack xnzd xpzd $yn $yr]
+        set k1 [stack xnk1 xpk1 $yn $yr]
+        set k2 [stack xnk2 xpk2 $yn $yr]
+        set outnb [stack xnbn xpbn $yn $yr]
+        set outpb [stack xnbp xpbp $yn $yr]
+        foreach {net column} [list zb $zi z $k1 zb $k2 z $zd] {
+            lassign [lindex $column 1] x y
+            stub $x $y $track($net,out)
+        }
 
         to_rail xz1 R $yn
         to_rail xz2 R $yn
@@ -360,16 +419,17 @@ proc sense_amp_draw {} {
         set outnb_2 [gate_via xz1 R]
         set zb_2 [strip_via xz2 L $yn]
         set outpb_2 [gate_via xz2 R]
+        stub {*}$outpb_2 $track(outpb,out)
 
         track $track(zi,out) [list [list [lindex $zi_1 0] $track(zi,out)] [list [lindex $zi 0] $track(zi,out)]]
-        track $track(zb,out) [list [list [lindex $zi 1] $track(zb,out)] [list [lindex $k1 0] $track(zb,out)] \
-            [list [lindex $k2 1] $track(zb,out)] $zb_2]
-        track $track(z,out) [list [list [lindex $z_1 0] $track(z,out)] [list [lindex $zd 1] $track(z,out)] \
-            [list [lindex $k1 1] $track(z,out)] [list [lindex $k2 0] $track(z,out)] $z_2]
-        track $track(outnb,out) [list $outnb_2 [list [lindex $outnb 0] [expr {$yp + 0.95}]]]
-        track $track(outpb,out) [list $outpb_2 [list [lindex $outpb 0] [expr {$yp + 0.95}]]]
-        set outn_x [lindex $outnb 1]
-        set outp_x [lindex $outpb 1]
+        track $track(zb,out) [list [list [lindex $zi 1 0] $track(zb,out)] [list [lindex $k1 0] $track(zb,out)] \
+            [list [lindex $k2 1 0] $track(zb,out)] $zb_2]
+        track $track(z,out) [list [list [lindex $z_1 0] $track(z,out)] [list [lindex $zd 1 0] $track(z,out)] \
+            [list [lindex $k1 1 0] $track(z,out)] [list [lindex $k2 0] $track(z,out)] $z_2]
+        track $track(outnb,out) [list $outnb_2 [list [lindex $outnb 0] $track(outnb,out)]]
+        track $track(outpb,out) [list [list [lindex $outpb_2 0] $track(outpb,out)] [list [lindex $outpb 0] $track(outpb,out)]]
+        lassign [lindex $outnb 1] outn_x outn_y
+        lassign [lindex $outpb 1] outp_x outp_y
 
         # Latch NMOS: xln1 and xln2 as two 1 um fingers each in A B B A order,
         # with shorted dummies at both ends
@@ -411,10 +471,10 @@ proc sense_amp_draw {} {
         vwire m2 $outp_g $outp_gy [lindex $outp_e 1]
         track $track(outp,latch) [concat [dict get $latch a_drain] [list $outp_c $outp_d \
             [list $outp_g $track(outp,latch)] [list $outp_x $track(outp,latch)]]]
-        vwire m2 $outp_x $track(outp,latch) [lindex [gate_via xpbp R] 1]
+        vwire m2 $outp_x $outp_y $track(outp,latch)
         track $track(outn,latch) [concat [dict get $latch b_drain] [list $outn_c $outn_d $outn_g \
             [list $outn_x $track(outn,latch)]]]
-        vwire m2 $outn_x $track(outn,latch) [lindex [gate_via xpbn R] 1]
+        vwire m2 $outn_x $outn_y $track(outn,latch)
         track $track(t2,latch) [dict get $latch common] 7.8
 
         # Input pair: xin1 and xin2 as two 1 um fingers each in A B B A order, dummies at the ends
@@ -588,7 +648,7 @@ proc sense_amp_draw {} {
         paint_box m4 4.8 $y8 5.2 [expr {$y8 + 0.5}]
 
         # Trunks
-        trunk 0.2 [list 3.45 [expr {$yp + 0.25}]]
+        trunk 0.2 [list [expr {[lindex $supply 0] + 0.25}] [expr {$yp + 0.25}]]
         trunk 9.75 [list 1.05 [expr {$yn + 0.25}]]
         trunk 8.8 [list $track(enb,pair) $track(enb,top)]
         trunk 0.85 [list 0.25 $track(sa_en,logic)]
