@@ -4,7 +4,6 @@ namespace eval sense_amp {
     variable width 10.0
     variable offset 100.0
     variable pins
-    variable rows
 }
 
 # Paint helpers, in um of the final cell
@@ -107,7 +106,6 @@ proc sense_amp::device {name model x ybottom w l {gate top}} {
     dict set pins $name G [list [expr {[lindex $poly 0] + $x}] [expr {[lindex $poly 1] + $dy}] \
         [expr {[lindex $poly 2] + $x}] [expr {[lindex $poly 3] + $dy}]]
     dict set pins $name top [expr {[lindex $diffusion 3] + $dy}]
-    dict set pins $name x $x
 }
 
 proc sense_amp::strip {name side} {
@@ -130,15 +128,11 @@ proc sense_amp::strip_via {name side y0} {
     return [list $x $y]
 }
 
-# via beside the poly contact, over the strip on side, or at an explicit x
-proc sense_amp::gate_via {name where} {
+# via beside the poly contact, over the strip on side
+proc sense_amp::gate_via {name side} {
     variable pins
     lassign [dict get $pins $name G] gx1 gy1 gx2 gy2
-    if {$where eq "L" || $where eq "R"} {
-        set x [lindex [strip $name $where] 0]
-    } else {
-        set x $where
-    }
+    set x [lindex [strip $name $side] 0]
     set y [expr {$gy1 + 0.19}]
     paint_box m1 [expr {min($gx1 - 0.05, $x - 0.15)}] $gy1 \
         [expr {max($gx2 + 0.05, $x + 0.15)}] [expr {$y + 0.15}]
@@ -219,7 +213,6 @@ proc sense_amp::trunk {x ys} {
     foreach y $ys {via3 $x $y}
     vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-
 
 # Matched pair as two fingers each in A B B A order between shorted dummies.
 # The B gates are joined by a line between them and the A gates by a loop over it.
@@ -477,7 +470,8 @@ proc sense_amp_draw {} {
         vwire m2 $outn_x $outn_y $track(outn,latch)
         track $track(t2,latch) [dict get $latch common] 7.8
 
-        # Input pair: xin1 and xin2 as two 1 um fingers each in A B B A order, dummies at the ends
+        # Input pair: xin1 and xin2 as two 1 um fingers each in A B B A order, dummies
+        # at the ends, drains facing
         set y7 16.74
         rail p $y7
         set pair [quad $p $y7 1.0 0.3 {2.025 3.215 4.405 5.595 6.785 7.975} \
@@ -607,7 +601,7 @@ proc sense_amp_draw {} {
             vwire m4 $x $track(bl,top) $top_slot
             via3 $x $top_slot
             via2 $x $top_slot
-            vwire m2 $x $top_slot [expr {$top - 0.15}]
+            paint_box m2 [expr {$x - 0.13}] [expr {$top_slot - 0.15}] [expr {$x + 0.13}] $top
             foreach shield [list [expr {$x - 0.45}] [expr {$x + 0.45}]] {
                 paint_box m4 [expr {$shield - 0.1}] [expr {$track(bl,top) - 0.15}] [expr {$shield + 0.1}] [expr {$top_slot + 0.15}]
                 via3 $shield [expr {$yn + 0.25}]
@@ -649,14 +643,15 @@ proc sense_amp_draw {} {
 
         # Trunks
         trunk 0.2 [list [expr {[lindex $supply 0] + 0.25}] [expr {$yp + 0.25}]]
-        trunk 9.75 [list 1.05 [expr {$yn + 0.25}]]
+        trunk 9.75 [list [expr {[lindex $supply 1] + 0.25}] [expr {$yn + 0.25}]]
         trunk 8.8 [list $track(enb,pair) $track(enb,top)]
         trunk 0.85 [list 0.25 $track(sa_en,logic)]
         trunk 7.8 [list $track(t2,latch) $track(t2,logic)]
 
         # Supply ports on the output stage's straps
         foreach name {VDD VSS} y $supply index {5 6} {
-            dict set ports $name [port_label $name metal3 0 $y $width [expr {$y + 0.5}] $index]
+            port_label $name metal3 4.0 $y 6.0 [expr {$y + 0.5}] $index
+            dict set ports $name [list metal3 0.0 $y $width [expr {$y + 0.5}]]
         }
 
         # Bring the finished cell back to the origin
@@ -668,5 +663,7 @@ proc sense_amp_draw {} {
         property FIXED_BBOX [list 0 0 $width $top]
     }
     save sense_amp
-    return $sense_amp::ports
+    return [dict create {*}[concat {*}[lmap name {BL VREF SA_EN DOUT VDD VSS} {
+        list $name [dict get $sense_amp::ports $name]
+    }]]]
 }
