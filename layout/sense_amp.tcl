@@ -151,6 +151,13 @@ proc sense_amp::dummy {name outer y0} {
     to_rail $name R $y0
 }
 
+# NMOS on its own: source to the rail, vias on the drain strip and beside the gate
+proc sense_amp::single {name y0 dside} {
+    set sside [expr {$dside eq "L" ? "R" : "L"}]
+    to_rail $name $sside $y0
+    return [list [strip_via $name $dside $y0] [gate_via $name $sside]]
+}
+
 # Rails: tap diffusion, first metal and a third-metal strap, 0.5 um tall from y0
 proc sense_amp::rail {kind y0} {
     variable width
@@ -258,29 +265,7 @@ proc sense_amp::quad {model y0 w l xs names inner_x outer_x style} {
         outer_gate [list $outer_x [expr {$gy1 + 0.7}]]]
 }
 
-# Inverter-style column: drains of the NMOS below and the PMOS above on one
-# second-metal line, gates on another
-proc sense_amp::column {n p yn yp {dside L} {gside R}} {
-    set drain [list [strip_via $n $dside $yn] [strip_via $p $dside $yp]]
-    set gate [list [gate_via $n $gside] [gate_via $p $gside]]
-    to_rail $n $gside $yn
-    to_rail $p $gside $yp
-    lassign [lindex $drain 0] x y1
-    vwire m2 $x $y1 [lindex $drain 1 1]
-    lassign [lindex $gate 0] x y1
-    vwire m2 $x $y1 [lindex $gate 1 1]
-    return [list [lindex $drain 0 0] [lindex $gate 0 0]]
-}
-
-# NMOS below, PMOS above, one column of the list xs each
-proc sense_amp::place_columns {xs table yn yp} {
-    foreach {col nname nw pname pw} $table {
-        device $nname sg13_lv_nmos [lindex $xs $col] [expr {$yn + 0.85}] $nw 0.13
-        device $pname sg13_lv_pmos [lindex $xs $col] [expr {$yp + 0.85}] $pw 0.13
-    }
-}
-
-# x of a column's drain (L) or gate (R) line
+# x of a device's left or right strip
 proc sense_amp::at {name side} {
     return [lindex [strip $name $side] 0]
 }
@@ -309,23 +294,29 @@ proc sense_amp::stub {x y1 y2} {
 }
 
 # NMOS and turned-over PMOS of one column: drains on a second-metal line, gates
-# joined in poly and first metal between the rows, with a via over the sources
-proc sense_amp::stack {n p yn yr} {
+# joined in poly and first metal between the rows, with a via over the sources.
+# Options: nodrain leaves the drains apart, noprail keeps the PMOS source off its
+# rail, novia leaves out the gate via.
+proc sense_amp::stack {n p yn yr {dside L} {options {}}} {
     variable pins
-    set drain [list [strip_via $n L $yn] [strip_via_top $p L $yr]]
-    vwire m2 [lindex $drain 0 0] [lindex $drain 0 1] [lindex $drain 1 1]
-    to_rail $n R $yn
-    to_top_rail $p R $yr
+    set sside [expr {$dside eq "L" ? "R" : "L"}]
+    set drain [strip_via $n $dside $yn]
+    if {"nodrain" ni $options} {
+        set top [strip_via_top $p $dside $yr]
+        vwire m2 [lindex $drain 0] [lindex $drain 1] [lindex $top 1]
+    }
+    to_rail $n $sside $yn
+    if {"noprail" ni $options} {to_top_rail $p $sside $yr}
     lassign [dict get $pins $n G] x1 ny1 x2 ny2
     lassign [dict get $pins $p G] x3 py1 x4 py2
-    set x [at $n R]
+    set x [at $n $sside]
     set low [expr {[dict get $pins $n top] + 0.26}]
     set high [expr {[lindex [dict get $pins $p L] 1] - 0.07 - 0.26}]
     set y [expr {($low + $high) / 2.0}]
     paint_box poly [expr {$x1 - 0.07}] $ny2 [expr {$x2 + 0.07}] $py1
-    paint_box m1 [expr {$x1 - 0.05}] $ny1 [expr {$x + 0.15}] $py2
-    via1 $x $y
-    return [list [lindex $drain 0 0] [list $x $y]]
+    paint_box m1 [expr {min($x1 - 0.05, $x - 0.15)}] $ny1 [expr {max($x2 + 0.05, $x + 0.15)}] $py2
+    if {"novia" ni $options} {via1 $x $y}
+    return [list [lindex $drain 0] [list $x $y]]
 }
 
 proc sense_amp_draw {} {
@@ -340,7 +331,6 @@ proc sense_amp_draw {} {
         set ports [dict create]
         set n sg13_lv_nmos
         set p sg13_lv_pmos
-        set top 32.54
 
         # Output stage: set-reset latch, output driver and the OUTP, OUTN buffers
         set yn 0.8
@@ -406,12 +396,8 @@ proc sense_amp_draw {} {
             stub $x $y $track($net,out)
         }
 
-        to_rail xz1 R $yn
-        to_rail xz2 R $yn
-        set z_2 [strip_via xz1 L $yn]
-        set outnb_2 [gate_via xz1 R]
-        set zb_2 [strip_via xz2 L $yn]
-        set outpb_2 [gate_via xz2 R]
+        lassign [single xz1 $yn L] z_2 outnb_2
+        lassign [single xz2 $yn L] zb_2 outpb_2
         stub {*}$outpb_2 $track(outpb,out)
 
         track $track(zi,out) [list [list [lindex $zi_1 0] $track(zi,out)] [list [lindex $zi 0] $track(zi,out)]]
@@ -484,12 +470,8 @@ proc sense_amp_draw {} {
         foreach {name x w} {xr1 1.4 0.3 xsd 2.8 0.15 xs1 4.0 0.15 xs2 6.0 0.15 xds 7.2 0.15 xr2 8.6 0.3} {
             device $name $n $x $d8 $w 0.13
         }
-        to_rail xr1 L $y8
-        to_rail xr2 R $y8
-        set d1_d [strip_via xr1 R $y8]
-        set d2_d [strip_via xr2 L $y8]
-        set enb_b [gate_via xr1 L]
-        set enb_c [gate_via xr2 R]
+        lassign [single xr1 $y8 R] d1_d enb_b
+        lassign [single xr2 $y8 L] d2_d enb_c
         bridge xsd L xsd R $y8
         bridge xsd R xs1 L $y8
         bridge xs2 R xds L $y8
@@ -528,66 +510,88 @@ proc sense_amp_draw {} {
         track $track(g,pair) [list $g1_a [dict get $pair outer_gate]] 2.75
         track $track(g,pair) [list $g2_a [dict get $pair inner_gate]] 7.25
 
-        # Enable and sample logic above the samplers, so SMP and SMPB stay short
+        # Enable and sample logic above the samplers, PMOS row turned over. The NOR
+        # and the SMPB inverter sit over the samplers, so SMP and SMPB stay short.
         set track(bl,top) 22.49
         set track(smp,top) 22.91
         set track(smpb,top) 23.33
         set track(enb,top) 23.75
         set yn 24.24
-        set yp 27.84
+        set yr [expr {$yn + 4.1}]
         rail n $yn
-        rail p $yp
-        well [expr {$yp - 0.31}] [expr {$yp + 3.7}]
-        set dn [expr {$yn + 0.85}]
-        set k {1.4 2.45 3.5 4.55 5.6 6.65}
-        place_columns $k {
-            0 xne 1.5 xpe 2.5
-            1 xnen 0.6 xpen 1.0
+        rail p $yr
+        well [expr {$yn + 2.17}] [expr {$yr + 0.81}]
+        set k {1.2 2.24 3.28 4.32 5.36 6.4 7.44 8.48}
+        foreach {col nname nw pname pw} {
+            0 xne_a 0.75 xpe_a 1.25
+            1 xne_b 0.75 xpe_b 1.25
             2 xnsb 0.3 xpsb 0.6
             3 xns1 0.3 xps1 0.6
             4 xns2 0.3 xps2 0.6
-        } $yn $yp
-        device xt2 $n [lindex $k 5] $dn 2.0 0.13
+            5 xnen 0.6 xpen 1.0
+            6 xt2_a 1.0 {} 0
+            7 xt2_b 1.0 {} 0
+        } {
+            device $nname $n [lindex $k $col] [expr {$yn + 0.85}] $nw 0.13
+            if {$pname ne ""} {
+                device $pname $p [lindex $k $col] [expr {$yr - 0.35 - $pw}] $pw 0.13 bottom
+            }
+        }
 
-        set enb [column xne xpe $yn $yp]
-        set en [column xnen xpen $yn $yp]
-        set smpb [column xnsb xpsb $yn $yp]
-        vwire m2 [lindex $enb 0] $track(enb,top) [expr {$yn + 0.95}]
-        vwire m2 [lindex $smpb 0] $track(smpb,top) [expr {$yn + 0.95}]
+        # enable inverter as two fingers with their gates joined between the rows
+        set enb_1 [stack xne_a xpe_a $yn $yr R]
+        set enb_2 [stack xne_b xpe_b $yn $yr L novia]
+        lassign [lindex $enb_1 1] x y
+        paint_box m1 $x [expr {$y - 0.15}] [lindex [lindex $enb_2 1] 0] [expr {$y + 0.15}]
+        set sa_en_1 [lindex $enb_1 1]
+        set smpb [stack xnsb xpsb $yn $yr L]
+        set en [stack xnen xpen $yn $yr L]
 
-        # NOR: series PMOS joined by a bridge, the parallel NMOS drains on SMP
-        to_rail xns1 L $yn
-        to_rail xps1 L $yp
-        set sa_en_2 [gate_via xns1 L]
-        vwire m2 [at xns1 L] [lindex $sa_en_2 1] [lindex [gate_via xps1 L] 1]
-        set smp_1 [strip_via xns1 R $yn]
-        bridge xps1 R xps2 L $yp
-        to_rail xns2 L $yn
-        set en_2 [gate_via xns2 L]
-        vwire m2 [at xns2 L] [lindex $en_2 1] [lindex [gate_via xps2 L] 1]
-        set smp_2 [strip_via xns2 R $yn]
-        vwire m2 [at xns2 R] [lindex $smp_2 1] [lindex [strip_via xps2 R $yp] 1]
+        # NOR: series PMOS joined by a bridge under the rail, NMOS drains on SMP
+        set nor_1 [stack xns1 xps1 $yn $yr L {nodrain noprail}]
+        to_top_rail xps1 L $yr
+        set nor_2 [stack xns2 xps2 $yn $yr R noprail]
+        lassign [strip xps1 R] xa
+        lassign [strip xps2 L] xb
+        foreach x [list $xa $xb] {
+            paint_box m1 [expr {$x - 0.13}] [expr {$yr - 0.72}] [expr {$x + 0.13}] [lindex [strip xps1 R] 2]
+        }
+        paint_box m1 [expr {$xa - 0.13}] [expr {$yr - 0.72}] [expr {$xb + 0.13}] [expr {$yr - 0.42}]
+        set sa_en_2 [lindex $nor_1 1]
+        set en_2 [lindex $nor_2 1]
 
-        to_rail xt2 R $yn
-        set t2_1 [strip_via xt2 L $yn]
-        set en_3 [gate_via xt2 R]
+        lassign [single xt2_a $yn L] t2_1 en_3
+        lassign [single xt2_b $yn L] t2_2 en_4
 
         set track(t2,logic) [expr {$yn + 0.9}]
-        set track(smp,logic) [expr {$yn + 1.62}]
-        set track(enb,logic) [expr {$yn + 2.46}]
-        set track(sa_en,logic) [expr {$yp + 1.0}]
-        set track(en,logic) [expr {$yp + 1.84}]
-        set sa_en_x [lindex $enb 1]
-        track $track(sa_en,logic) [list [list $sa_en_x $track(sa_en,logic)] [list [at xns1 L] $track(sa_en,logic)]] 0.85
-        track $track(enb,logic) [list [list [lindex $enb 0] $track(enb,logic)] [list [lindex $en 1] $track(enb,logic)]]
-        track $track(en,logic) [list [list [lindex $en 0] [expr {$yp + 0.95}]] [list [at xns2 L] $track(en,logic)] $en_3]
-        track $track(smp,logic) [list [list [lindex $smpb 1] $track(smp,logic)] $smp_1 [list [at xns2 R] $track(smp,logic)]]
-        track $track(t2,logic) [list $t2_1] 7.8
+        set track(sa_en,logic) [expr {$yn + 1.32}]
+        set track(smp,logic) [lindex $smpb 1 1]
+        stub {*}[lindex $smpb 1] [expr {[lindex $smpb 1 1] + 0.45}]
+        set track(en,logic) [expr {$yn + 2.58}]
+        foreach point [list $sa_en_1 $sa_en_2] {stub {*}$point $track(sa_en,logic)}
+        foreach point [list $en_2 $en_3 $en_4] {stub {*}$point $track(en,logic)}
+        track $track(sa_en,logic) [list [list [lindex $sa_en_1 0] $track(sa_en,logic)] \
+            [list [lindex $sa_en_2 0] $track(sa_en,logic)]] 0.85
+        track $track(smp,logic) [list [lindex $smpb 1] [list [lindex $nor_1 0] [expr {$yn + 0.95}]] \
+            [list [lindex $nor_2 0] $track(smp,logic)]]
+        track $track(en,logic) [list [list [lindex $en 0] $track(en,logic)] [list [lindex $en_2 0] $track(en,logic)] \
+            [list [lindex $en_3 0] $track(en,logic)] [list [lindex $en_4 0] $track(en,logic)]]
+        track $track(t2,logic) [list $t2_1 $t2_2] 5.0
 
-        track $track(smp,top) [list $smp_a $smp_b [list [lindex $smp_1 0] $track(smp,top)]]
-        vwire m2 [lindex $smp_1 0] $track(smp,top) [lindex $smp_1 1]
+        # down to the samplers and resets
+        foreach {net x} [list enb [lindex $enb_1 0] enb [lindex $enb_2 0] smpb [lindex $smpb 0] smp [lindex $nor_2 0]] {
+            vwire m2 $x $track($net,top) [expr {$yn + 0.95}]
+        }
+        lassign [lindex $en 1] x y
+        vwire m2 $x $track(enb,top) $y
+        track $track(smp,top) [list $smp_a $smp_b [list [lindex $nor_2 0] $track(smp,top)]]
         track $track(smpb,top) [list $smpb_a [list [lindex $smpb 0] $track(smpb,top)]]
-        track $track(enb,top) [list $enb_b $enb_c] 8.8
+        track $track(enb,top) [list $enb_b $enb_c [list [lindex $enb_2 0] $track(enb,top)] \
+            [list $x $track(enb,top)]] 8.8
+        # the first enable finger's drain lands beside the reset's gate riser
+        paint_box m2 [expr {[lindex $enb_b 0] - 0.1}] [expr {$track(enb,top) - 0.15}] \
+            [expr {[lindex $enb_1 0] + 0.1}] [expr {$track(enb,top) + 0.15}]
+        set top [expr {$yr + 1.46}]
 
         # BL and VREF cross the logic on the fourth metal between grounded shields
         set top_slot [expr {$top - 0.45}]
@@ -642,7 +646,7 @@ proc sense_amp_draw {} {
         paint_box m4 4.8 $y8 5.2 [expr {$y8 + 0.5}]
 
         # Trunks
-        trunk 0.2 [list [expr {[lindex $supply 0] + 0.25}] [expr {$yp + 0.25}]]
+        trunk 0.2 [list [expr {[lindex $supply 0] + 0.25}] [expr {$yr + 0.25}]]
         trunk 9.75 [list [expr {[lindex $supply 1] + 0.25}] [expr {$yn + 0.25}]]
         trunk 8.8 [list $track(enb,pair) $track(enb,top)]
         trunk 0.85 [list 0.25 $track(sa_en,logic)]
