@@ -4,7 +4,6 @@ namespace eval sense_amp {
     variable width 10.0
     variable offset 100.0
     variable pins
-    variable rows
 }
 
 # Paint helpers, in um of the final cell
@@ -107,7 +106,6 @@ proc sense_amp::device {name model x ybottom w l {gate top}} {
     dict set pins $name G [list [expr {[lindex $poly 0] + $x}] [expr {[lindex $poly 1] + $dy}] \
         [expr {[lindex $poly 2] + $x}] [expr {[lindex $poly 3] + $dy}]]
     dict set pins $name top [expr {[lindex $diffusion 3] + $dy}]
-    dict set pins $name x $x
 }
 
 proc sense_amp::strip {name side} {
@@ -130,15 +128,11 @@ proc sense_amp::strip_via {name side y0} {
     return [list $x $y]
 }
 
-# via beside the poly contact, over the strip on side, or at an explicit x
-proc sense_amp::gate_via {name where} {
+# via beside the poly contact, over the strip on side
+proc sense_amp::gate_via {name side} {
     variable pins
     lassign [dict get $pins $name G] gx1 gy1 gx2 gy2
-    if {$where eq "L" || $where eq "R"} {
-        set x [lindex [strip $name $where] 0]
-    } else {
-        set x $where
-    }
+    set x [lindex [strip $name $side] 0]
     set y [expr {$gy1 + 0.19}]
     paint_box m1 [expr {min($gx1 - 0.05, $x - 0.15)}] $gy1 \
         [expr {max($gx2 + 0.05, $x + 0.15)}] [expr {$y + 0.15}]
@@ -155,6 +149,13 @@ proc sense_amp::dummy {name outer y0} {
     paint_box m1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $gy2
     to_rail $name L $y0
     to_rail $name R $y0
+}
+
+# NMOS on its own: source to the rail, vias on the drain strip and beside the gate
+proc sense_amp::single {name y0 dside} {
+    set sside [expr {$dside eq "L" ? "R" : "L"}]
+    to_rail $name $sside $y0
+    return [list [strip_via $name $dside $y0] [gate_via $name $sside]]
 }
 
 # Rails: tap diffusion, first metal and a third-metal strap, 0.5 um tall from y0
@@ -220,11 +221,13 @@ proc sense_amp::trunk {x ys} {
     vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
-
 # Matched pair as two fingers each in A B B A order between shorted dummies.
-# The B gates are joined by a line between them and the A gates by a loop over
-# it; the A-B bridges are the common node, the B-B bridge is B's drain.
-proc sense_amp::quad {model y0 w l xs names inner_x outer_x} {
+# The B gates are joined by a line between them and the A gates by a loop over it.
+# Shared style: the A-B bridges are the common node and the B-B bridge is B's drain.
+# Facing style: the B-B bridge and the outer strips are the common node, and each
+# drain strip faces a drain strip of the other device, so that both drains see the
+# same neighbours.
+proc sense_amp::quad {model y0 w l xs names inner_x outer_x style} {
     variable pins
     lassign $names dummy1 a1 b1 b2 a2 dummy2
     foreach name $names x $xs {
@@ -233,9 +236,16 @@ proc sense_amp::quad {model y0 w l xs names inner_x outer_x} {
     dummy $dummy1 L $y0
     dummy $dummy2 R $y0
     set y [expr {$y0 + 0.95}]
-    set common [list [bridge $a1 R $b1 L $y0] [bridge $b2 R $a2 L $y0]]
-    set middle [bridge $b1 R $b2 L $y0]
-    foreach x [concat $common $middle] {via1 $x $y}
+    if {$style eq "shared"} {
+        set common [lmap x [list [bridge $a1 R $b1 L $y0] [bridge $b2 R $a2 L $y0]] {list $x $y}]
+        set b_drain [list [list [bridge $b1 R $b2 L $y0] $y]]
+        set a_drain [list [strip_via $a1 L $y0] [strip_via $a2 R $y0]]
+    } else {
+        set common [list [strip_via $a1 L $y0] [list [bridge $b1 R $b2 L $y0] $y] [strip_via $a2 R $y0]]
+        set b_drain [list [strip_via $b1 L $y0] [strip_via $b2 R $y0]]
+        set a_drain [list [strip_via $a1 R $y0] [strip_via $a2 L $y0]]
+    }
+    foreach point [concat $common $b_drain] {via1 {*}$point}
 
     lassign [dict get $pins $b1 G] x1 gy1
     lassign [dict get $pins $b2 G] x3 gy3 x4 gy4
@@ -250,31 +260,63 @@ proc sense_amp::quad {model y0 w l xs names inner_x outer_x} {
     paint_box m1 [expr {$x1 - 0.05}] [expr {$gy1 + 0.55}] [expr {$x4 + 0.05}] $loop
     via1 $outer_x [expr {$gy1 + 0.7}]
 
-    return [dict create \
-        common [lmap x $common {list $x $y}] \
-        middle [list $middle $y] \
-        outer [list [strip_via $a1 L $y0] [strip_via $a2 R $y0]] \
+    return [dict create common $common a_drain $a_drain b_drain $b_drain \
         inner_gate [list $inner_x [expr {$gy1 + 0.19}]] \
         outer_gate [list $outer_x [expr {$gy1 + 0.7}]]]
 }
 
-# Inverter-style column: drains of the NMOS below and the PMOS above on one
-# second-metal line, gates on another
-proc sense_amp::column {n p yn yp {dside L} {gside R}} {
-    set drain [list [strip_via $n $dside $yn] [strip_via $p $dside $yp]]
-    set gate [list [gate_via $n $gside] [gate_via $p $gside]]
-    to_rail $n $gside $yn
-    to_rail $p $gside $yp
-    lassign [lindex $drain 0] x y1
-    vwire m2 $x $y1 [lindex $drain 1 1]
-    lassign [lindex $gate 0] x y1
-    vwire m2 $x $y1 [lindex $gate 1 1]
-    return [list [lindex $drain 0 0] [lindex $gate 0 0]]
-}
-
-# x of a column's drain (L) or gate (R) line
+# x of a device's left or right strip
 proc sense_amp::at {name side} {
     return [lindex [strip $name $side] 0]
+}
+
+# Rows turned over: a PMOS row hangs from its rail at yr, with the poly contacts
+# at the bottom, where they meet those of the NMOS row below.
+proc sense_amp::to_top_rail {name side yr} {
+    lassign [strip $name $side] x lo hi
+    paint_box m1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $yr
+}
+
+proc sense_amp::strip_via_top {name side yr} {
+    lassign [strip $name $side] x lo hi
+    set y [expr {$yr - 0.45}]
+    via1 $x $y
+    paint_box m1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] [expr {$y + 0.15}]
+    return [list $x $y]
+}
+
+# short second-metal stub, widened rather than lengthened to reach the minimum area
+proc sense_amp::stub {x y1 y2} {
+    set lo [expr {min($y1, $y2) - 0.15}]
+    set hi [expr {max($y1, $y2) + 0.15}]
+    set half [expr {max(0.1, 0.075 / ($hi - $lo))}]
+    paint_box m2 [expr {$x - $half}] $lo [expr {$x + $half}] $hi
+}
+
+# NMOS and turned-over PMOS of one column: drains on a second-metal line, gates
+# joined in poly and first metal between the rows, with a via over the sources.
+# Options: nodrain leaves the drains apart, noprail keeps the PMOS source off its
+# rail, novia leaves out the gate via.
+proc sense_amp::stack {n p yn yr {dside L} {options {}}} {
+    variable pins
+    set sside [expr {$dside eq "L" ? "R" : "L"}]
+    set drain [strip_via $n $dside $yn]
+    if {"nodrain" ni $options} {
+        set top [strip_via_top $p $dside $yr]
+        vwire m2 [lindex $drain 0] [lindex $drain 1] [lindex $top 1]
+    }
+    to_rail $n $sside $yn
+    if {"noprail" ni $options} {to_top_rail $p $sside $yr}
+    lassign [dict get $pins $n G] x1 ny1 x2 ny2
+    lassign [dict get $pins $p G] x3 py1 x4 py2
+    set x [at $n $sside]
+    set low [expr {[dict get $pins $n top] + 0.26}]
+    set high [expr {[lindex [dict get $pins $p L] 1] - 0.07 - 0.26}]
+    set y [expr {($low + $high) / 2.0}]
+    paint_box poly [expr {$x1 - 0.07}] $ny2 [expr {$x2 + 0.07}] $py1
+    paint_box m1 [expr {min($x1 - 0.05, $x - 0.15)}] $ny1 [expr {max($x2 + 0.05, $x + 0.15)}] $py2
+    if {"novia" ni $options} {via1 $x $y}
+    return [list [lindex $drain 0] [list $x $y]]
 }
 
 proc sense_amp_draw {} {
@@ -289,76 +331,14 @@ proc sense_amp_draw {} {
         set ports [dict create]
         set n sg13_lv_nmos
         set p sg13_lv_pmos
-        set top 35.8
-
-        # Enable and sample logic: NMOS row, PMOS row
-        set yn 0.6
-        set yp 6.9
-        rail n $yn
-        rail p $yp
-        well [expr {$yp - 0.31}] 10.6
-        set dn [expr {$yn + 0.85}]
-        set dp [expr {$yp + 0.85}]
-        set k {1.45 2.5 3.55 4.6 5.65 6.7}
-        device xne $n [lindex $k 0] $dn 1.5 0.13
-        device xpe $p [lindex $k 0] $dp 2.5 0.13
-        device xnen $n [lindex $k 1] $dn 0.6 0.13
-        device xpen $p [lindex $k 1] $dp 1.0 0.13
-        device xnsb $n [lindex $k 2] $dn 0.3 0.13
-        device xpsb $p [lindex $k 2] $dp 0.6 0.13
-        device xns1 $n [lindex $k 3] $dn 0.3 0.13
-        device xps1 $p [lindex $k 3] $dp 0.6 0.13
-        device xns2 $n [lindex $k 4] $dn 0.3 0.13
-        device xps2 $p [lindex $k 4] $dp 0.6 0.13
-        device xt2 $n [lindex $k 5] $dn 2.0 0.13
-
-        set enb [column xne xpe $yn $yp]
-        set en [column xnen xpen $yn $yp]
-        set smpb [column xnsb xpsb $yn $yp]
-
-        # NOR: series PMOS joined by a bridge, the parallel NMOS drains rise to SMP
-        to_rail xns1 L $yn
-        to_rail xps1 L $yp
-        set sa_en_2 [gate_via xns1 L]
-        vwire m2 [at xns1 L] [lindex $sa_en_2 1] [lindex [gate_via xps1 L] 1]
-        set smp_1 [strip_via xns1 R $yn]
-        bridge xps1 R xps2 L $yp
-        to_rail xns2 L $yn
-        set en_2 [gate_via xns2 L]
-        vwire m2 [at xns2 L] [lindex $en_2 1] [lindex [gate_via xps2 L] 1]
-        set smp_2 [strip_via xns2 R $yn]
-        vwire m2 [at xns2 R] [lindex $smp_2 1] [lindex [strip_via xps2 R $yp] 1]
-
-        to_rail xt2 R $yn
-        set t2_1 [strip_via xt2 L $yn]
-        set en_3 [gate_via xt2 R]
-
-        set y 4.35
-        foreach net {sa_en enb en smp smpb t2} {
-            set track($net,logic) $y
-            set y [expr {$y + 0.42}]
-        }
-        set sa_en_x [lindex $enb 1]
-        track $track(sa_en,logic) [list [list $sa_en_x $track(sa_en,logic)] [list [at xns1 L] $track(sa_en,logic)]]
-        track $track(enb,logic) [list [list [lindex $enb 0] $track(enb,logic)] [list [lindex $en 1] $track(enb,logic)]] 8.0
-        track $track(en,logic) [list [list [lindex $en 0] $track(en,logic)] [list [at xns2 L] $track(en,logic)] $en_3]
-        track $track(smp,logic) [list [list [lindex $smpb 1] $track(smp,logic)] $smp_1 [list [at xns2 R] $track(smp,logic)]] 8.45
-        track $track(smpb,logic) [list [list [lindex $smpb 0] $track(smpb,logic)]] 8.9
-        track $track(t2,logic) [list $t2_1] 7.55
-
-        # SA_EN enters from below on the enable inverter's gate line
-        vwire m2 $sa_en_x 0.15 $track(sa_en,logic)
-        paint_box m2 [expr {$sa_en_x - 0.1}] 0 [expr {$sa_en_x + 0.1}] 0.4
-        dict set ports SA_EN [port_label SA_EN metal2 [expr {$sa_en_x - 0.1}] 0 [expr {$sa_en_x + 0.1}] 0.4 3]
 
         # Output stage: set-reset latch, output driver and the OUTP, OUTN buffers
-        set yn 11.2
-        set yp 15.9
+        set yn 0.8
+        set yr 4.3
+        set supply [list $yr $yn]
         rail n $yn
-        rail p $yp
-        well [expr {$yp - 0.31}] 18.1
-        set dn [expr {$yn + 0.85}]
-        set dp [expr {$yp + 0.85}]
+        rail p $yr
+        well [expr {$yn + 2.0}] [expr {$yr + 0.81}]
         set k {0.95 1.99 3.03 4.07 5.11 6.15 7.19 8.23 9.27}
         foreach {col nname nw pname pw} {
             0 xno 0.4 xpo 0.8
@@ -366,69 +346,81 @@ proc sense_amp_draw {} {
             2 xnzd 0.3 xpzd 0.6
             3 xnk1 0.3 xpk1 0.3
             4 xnk2 0.3 xpk2 0.3
+            5 xz1 0.8 {} 0
+            6 xz2 0.8 {} 0
             7 xnbn 0.3 xpbn 0.8
             8 xnbp 0.3 xpbp 0.8
         } {
-            device $nname $n [lindex $k $col] $dn $nw 0.13
-            device $pname $p [lindex $k $col] $dp $pw 0.13
-        }
-        device xz1 $n [lindex $k 5] $dn 0.8 0.13
-        device xz2 $n [lindex $k 6] $dn 0.8 0.13
-
-        set y 13.75
-        foreach net {zi zb z outnb outpb} {
-            set track($net,out) $y
-            set y [expr {$y + 0.42}]
+            device $nname $n [lindex $k $col] [expr {$yn + 0.85}] $nw 0.13
+            if {$pname ne ""} {
+                device $pname $p [lindex $k $col] [expr {$yr - 0.35 - $pw}] $pw 0.13 bottom
+            }
         }
 
-        # DOUT: both drains on one line down to the cell's bottom edge
+        # tracks over the rows, with complementary nodes apart
+        set track(zi,out) [expr {$yn + 1.32}]
+        set track(zb,out) [expr {$yn + 1.74}]
+        set track(outpb,out) [expr {$yn + 2.16}]
+        set track(z,out) [expr {$yn + 2.58}]
+        set track(outnb,out) [expr {$yn + 3.0}]
+
+        # DOUT: both drains on one line down to the cell's bottom edge. The two
+        # gates of this column differ, so their vias are set apart.
         to_rail xno R $yn
-        to_rail xpo R $yp
+        to_top_rail xpo R $yr
         set dout_x [at xno L]
         strip_via xno L $yn
-        vwire m2 $dout_x 0.15 [lindex [strip_via xpo L $yp] 1]
+        vwire m2 $dout_x 0.15 [lindex [strip_via_top xpo L $yr] 1]
         paint_box m2 [expr {$dout_x - 0.1}] 0 [expr {$dout_x + 0.1}] 0.4
         dict set ports DOUT [port_label DOUT metal2 [expr {$dout_x - 0.1}] 0 [expr {$dout_x + 0.1}] 0.4 4]
-        set zi_1 [gate_via xno R]
-        set z_1 [gate_via xpo R]
-        vwire m2 [lindex $zi_1 0] [lindex $zi_1 1] $track(zi,out)
-        vwire m2 [lindex $z_1 0] [lindex $z_1 1] $track(z,out)
+        set x [at xno R]
+        set zi_1 [list $x [expr {$yn + 1.51}]]
+        set z_1 [list $x [expr {$yn + 2.02}]]
+        lassign [dict get $pins xno G] x1 y1 x2 y2
+        paint_box m1 [expr {$x1 - 0.05}] [expr {[lindex $zi_1 1] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $zi_1 1] + 0.15}]
+        lassign [dict get $pins xpo G] x1 y1 x2 y2
+        paint_box m1 [expr {$x1 - 0.05}] [expr {[lindex $z_1 1] - 0.15}] [expr {$x + 0.15}] $y2
+        via1 {*}$zi_1
+        via1 {*}$z_1
+        stub $x [lindex $zi_1 1] $track(zi,out)
+        stub $x [lindex $z_1 1] $track(z,out)
 
-        set zi [column xnzi xpzi $yn $yp]
-        set zd [column xnzd xpzd $yn $yp]
-        set k1 [column xnk1 xpk1 $yn $yp]
-        set k2 [column xnk2 xpk2 $yn $yp]
-        set outnb [column xnbn xpbn $yn $yp]
-        set outpb [column xnbp xpbp $yn $yp]
+        set zi [stack xnzi xpzi $yn $yr]
+        set zd [stack xnzd xpzd $yn $yr]
+        set k1 [stack xnk1 xpk1 $yn $yr]
+        set k2 [stack xnk2 xpk2 $yn $yr]
+        set outnb [stack xnbn xpbn $yn $yr]
+        set outpb [stack xnbp xpbp $yn $yr]
+        foreach {net column} [list zb $zi z $k1 zb $k2 z $zd] {
+            lassign [lindex $column 1] x y
+            stub $x $y $track($net,out)
+        }
 
-        to_rail xz1 R $yn
-        to_rail xz2 R $yn
-        set z_2 [strip_via xz1 L $yn]
-        set outnb_2 [gate_via xz1 R]
-        set zb_2 [strip_via xz2 L $yn]
-        set outpb_2 [gate_via xz2 R]
+        lassign [single xz1 $yn L] z_2 outnb_2
+        lassign [single xz2 $yn L] zb_2 outpb_2
+        stub {*}$outpb_2 $track(outpb,out)
 
         track $track(zi,out) [list [list [lindex $zi_1 0] $track(zi,out)] [list [lindex $zi 0] $track(zi,out)]]
-        track $track(zb,out) [list [list [lindex $zi 1] $track(zb,out)] [list [lindex $k1 0] $track(zb,out)] \
-            [list [lindex $k2 1] $track(zb,out)] $zb_2]
-        track $track(z,out) [list [list [lindex $z_1 0] $track(z,out)] [list [lindex $zd 1] $track(z,out)] \
-            [list [lindex $k1 1] $track(z,out)] [list [lindex $k2 0] $track(z,out)] $z_2]
+        track $track(zb,out) [list [list [lindex $zi 1 0] $track(zb,out)] [list [lindex $k1 0] $track(zb,out)] \
+            [list [lindex $k2 1 0] $track(zb,out)] $zb_2]
+        track $track(z,out) [list [list [lindex $z_1 0] $track(z,out)] [list [lindex $zd 1 0] $track(z,out)] \
+            [list [lindex $k1 1 0] $track(z,out)] [list [lindex $k2 0] $track(z,out)] $z_2]
         track $track(outnb,out) [list $outnb_2 [list [lindex $outnb 0] $track(outnb,out)]]
-        track $track(outpb,out) [list $outpb_2 [list [lindex $outpb 0] $track(outpb,out)]]
-        set outn_x [lindex $outnb 1]
-        set outp_x [lindex $outpb 1]
+        track $track(outpb,out) [list [list [lindex $outpb_2 0] $track(outpb,out)] [list [lindex $outpb 0] $track(outpb,out)]]
+        lassign [lindex $outnb 1] outn_x outn_y
+        lassign [lindex $outpb 1] outp_x outp_y
 
         # Latch NMOS: xln1 and xln2 as two 1 um fingers each in A B B A order,
         # with shorted dummies at both ends
-        set y3 18.6
+        set y3 5.8
         rail n $y3
         set latch [quad $n $y3 1.0 0.6 {1.25 2.75 4.25 5.75 7.25 8.75} \
-            {xdl1 xln1a xln2a xln2b xln1b xdl2} 5.46 5.0]
+            {xdl1 xln1a xln2a xln2b xln1b xdl2} 5.46 5.0 shared]
 
         # Second stage and latch PMOS, mirrored about the middle, and the tail
-        set y4 23.2
+        set y4 10.4
         rail p $y4
-        well [expr {$y4 - 0.31}] 30.9
+        well [expr {$y4 - 0.31}] 18.94
         set d4 [expr {$y4 + 0.85}]
         foreach {name x w l side} {
             xm1 2.5 2.0 0.13 L
@@ -451,38 +443,35 @@ proc sense_amp_draw {} {
         set tail_a [strip_via xtail L $y4]
         set enb_a [gate_via xtail R]
 
-        set track(outp,latch) 21.85
-        set track(outn,latch) 22.27
-        set track(t2,latch) 22.69
+        set track(outp,latch) 9.05
+        set track(outn,latch) 9.47
+        set track(t2,latch) 9.89
         lassign [dict get $latch inner_gate] outp_g outp_gy
         vwire m2 $outp_g $outp_gy [lindex $outp_e 1]
-        track $track(outp,latch) [concat [dict get $latch outer] [list $outp_c $outp_d \
+        track $track(outp,latch) [concat [dict get $latch a_drain] [list $outp_c $outp_d \
             [list $outp_g $track(outp,latch)] [list $outp_x $track(outp,latch)]]]
-        vwire m2 $outp_x $track(outp,latch) [lindex [gate_via xpbp R] 1]
-        track $track(outn,latch) [list [dict get $latch middle] $outn_c $outn_d $outn_g \
-            [list $outn_x $track(outn,latch)]]
-        vwire m2 $outn_x $track(outn,latch) [lindex [gate_via xpbn R] 1]
-        track $track(t2,latch) [dict get $latch common] 7.55
+        vwire m2 $outp_x $outp_y $track(outp,latch)
+        track $track(outn,latch) [concat [dict get $latch b_drain] [list $outn_c $outn_d $outn_g \
+            [list $outn_x $track(outn,latch)]]]
+        vwire m2 $outn_x $outn_y $track(outn,latch)
+        track $track(t2,latch) [dict get $latch common] 7.8
 
-        # Input pair: xin1 and xin2 as two 1 um fingers each in A B B A order, dummies at the ends
-        set y7 28.7
+        # Input pair: xin1 and xin2 as two 1 um fingers each in A B B A order, dummies
+        # at the ends, drains facing
+        set y7 16.74
         rail p $y7
         set pair [quad $p $y7 1.0 0.3 {2.025 3.215 4.405 5.595 6.785 7.975} \
-            {xdi1 xin1a xin2a xin2b xin1b xdi2} 5.3 4.7]
+            {xdi1 xin1a xin2a xin2b xin1b xdi2} 5.3 4.7 facing]
 
         # Samplers, the injection twin and its mirror dummy, and the first-stage resets
-        set y8 32.4
+        set y8 20.44
         rail n $y8
         set d8 [expr {$y8 + 0.85}]
         foreach {name x w} {xr1 1.4 0.3 xsd 2.8 0.15 xs1 4.0 0.15 xs2 6.0 0.15 xds 7.2 0.15 xr2 8.6 0.3} {
             device $name $n $x $d8 $w 0.13
         }
-        to_rail xr1 L $y8
-        to_rail xr2 R $y8
-        set d1_d [strip_via xr1 R $y8]
-        set d2_d [strip_via xr2 L $y8]
-        set enb_b [gate_via xr1 L]
-        set enb_c [gate_via xr2 R]
+        lassign [single xr1 $y8 R] d1_d enb_b
+        lassign [single xr2 $y8 L] d2_d enb_c
         bridge xsd L xsd R $y8
         bridge xsd R xs1 L $y8
         bridge xs2 R xds L $y8
@@ -501,31 +490,136 @@ proc sense_amp_draw {} {
         set smp_b [gate_via xs2 L]
         set smpb_a [gate_via xsd L]
 
-        set track(d1,pair) 26.95
-        set track(d2,pair) 27.37
-        set track(tail,pair) 27.79
-        set track(enb,pair) 28.21
-        track $track(d1,pair) [concat [list $d1_a $d1_d] [dict get $pair outer]]
-        track $track(d2,pair) [list $d2_a [dict get $pair middle] $d2_d]
-        track $track(tail,pair) [concat [list $tail_a] [dict get $pair common]]
-        track $track(enb,pair) [list $enb_a] 8.0
+        # D1 and D2 side by side between two VDD shields, with mirrored spans
+        set shield_low 14.15
+        set track(d1,pair) 14.57
+        set track(d2,pair) 14.99
+        set shield_high 15.41
+        set track(tail,pair) 15.83
+        set track(enb,pair) 16.25
+        track $track(d1,pair) [concat [list $d1_a $d1_d] [dict get $pair a_drain]]
+        track $track(d2,pair) [concat [list $d2_a $d2_d] [dict get $pair b_drain]]
+        track $track(tail,pair) [concat [list $tail_a] [dict get $pair common]] [expr {$width - [lindex $tail_a 0]}]
+        track $track(enb,pair) [list $enb_a] 8.8
+        foreach y [list $shield_low $shield_high] {
+            hwire m3 $y 0.2 [expr {$width - 0.2}]
+            via3 0.2 $y
+        }
 
-        set track(g,pair) 31.95
+        set track(g,pair) 19.99
         track $track(g,pair) [list $g1_a [dict get $pair outer_gate]] 2.75
         track $track(g,pair) [list $g2_a [dict get $pair inner_gate]] 7.25
 
-        set track(smp,top) 34.45
-        set track(smpb,top) 34.87
-        set track(enb,top) 35.29
-        track $track(smp,top) [list $smp_a $smp_b] 8.45
-        track $track(smpb,top) [list $smpb_a] 8.9
-        track $track(enb,top) [list $enb_b $enb_c] 8.0
+        # Enable and sample logic above the samplers, PMOS row turned over. The NOR
+        # and the SMPB inverter sit over the samplers, so SMP and SMPB stay short.
+        set track(bl,top) 22.49
+        set track(smp,top) 22.91
+        set track(smpb,top) 23.33
+        set track(enb,top) 23.75
+        set yn 24.24
+        set yr [expr {$yn + 4.1}]
+        rail n $yn
+        rail p $yr
+        well [expr {$yn + 2.17}] [expr {$yr + 0.81}]
+        set k {1.2 2.24 3.28 4.32 5.36 6.4 7.44 8.48}
+        foreach {col nname nw pname pw} {
+            0 xne_a 0.75 xpe_a 1.25
+            1 xne_b 0.75 xpe_b 1.25
+            2 xnsb 0.3 xpsb 0.6
+            3 xns1 0.3 xps1 0.6
+            4 xns2 0.3 xps2 0.6
+            5 xnen 0.6 xpen 1.0
+            6 xt2_a 1.0 {} 0
+            7 xt2_b 1.0 {} 0
+        } {
+            device $nname $n [lindex $k $col] [expr {$yn + 0.85}] $nw 0.13
+            if {$pname ne ""} {
+                device $pname $p [lindex $k $col] [expr {$yr - 0.35 - $pw}] $pw 0.13 bottom
+            }
+        }
 
-        # BL and VREF rise straight to the top edge
-        vwire m2 $bl_x [expr {$y8 + 0.95}] [expr {$top - 0.15}]
-        vwire m2 $vref_x [expr {$y8 + 0.95}] [expr {$top - 0.15}]
-        dict set ports BL [port_label BL metal2 [expr {$bl_x - 0.1}] [expr {$top - 0.4}] [expr {$bl_x + 0.1}] $top 1]
-        dict set ports VREF [port_label VREF metal2 [expr {$vref_x - 0.1}] [expr {$top - 0.4}] [expr {$vref_x + 0.1}] $top 2]
+        # enable inverter as two fingers with their gates joined between the rows
+        set enb_1 [stack xne_a xpe_a $yn $yr R]
+        set enb_2 [stack xne_b xpe_b $yn $yr L novia]
+        lassign [lindex $enb_1 1] x y
+        paint_box m1 $x [expr {$y - 0.15}] [lindex [lindex $enb_2 1] 0] [expr {$y + 0.15}]
+        set sa_en_1 [lindex $enb_1 1]
+        set smpb [stack xnsb xpsb $yn $yr L]
+        set en [stack xnen xpen $yn $yr L]
+
+        # NOR: series PMOS joined by a bridge under the rail, NMOS drains on SMP
+        set nor_1 [stack xns1 xps1 $yn $yr L {nodrain noprail}]
+        to_top_rail xps1 L $yr
+        set nor_2 [stack xns2 xps2 $yn $yr R noprail]
+        lassign [strip xps1 R] xa
+        lassign [strip xps2 L] xb
+        foreach x [list $xa $xb] {
+            paint_box m1 [expr {$x - 0.13}] [expr {$yr - 0.72}] [expr {$x + 0.13}] [lindex [strip xps1 R] 2]
+        }
+        paint_box m1 [expr {$xa - 0.13}] [expr {$yr - 0.72}] [expr {$xb + 0.13}] [expr {$yr - 0.42}]
+        set sa_en_2 [lindex $nor_1 1]
+        set en_2 [lindex $nor_2 1]
+
+        lassign [single xt2_a $yn L] t2_1 en_3
+        lassign [single xt2_b $yn L] t2_2 en_4
+
+        set track(t2,logic) [expr {$yn + 0.9}]
+        set track(sa_en,logic) [expr {$yn + 1.32}]
+        set track(smp,logic) [lindex $smpb 1 1]
+        stub {*}[lindex $smpb 1] [expr {[lindex $smpb 1 1] + 0.45}]
+        set track(en,logic) [expr {$yn + 2.58}]
+        foreach point [list $sa_en_1 $sa_en_2] {stub {*}$point $track(sa_en,logic)}
+        foreach point [list $en_2 $en_3 $en_4] {stub {*}$point $track(en,logic)}
+        track $track(sa_en,logic) [list [list [lindex $sa_en_1 0] $track(sa_en,logic)] \
+            [list [lindex $sa_en_2 0] $track(sa_en,logic)]] 0.85
+        track $track(smp,logic) [list [lindex $smpb 1] [list [lindex $nor_1 0] [expr {$yn + 0.95}]] \
+            [list [lindex $nor_2 0] $track(smp,logic)]]
+        track $track(en,logic) [list [list [lindex $en 0] $track(en,logic)] [list [lindex $en_2 0] $track(en,logic)] \
+            [list [lindex $en_3 0] $track(en,logic)] [list [lindex $en_4 0] $track(en,logic)]]
+        track $track(t2,logic) [list $t2_1 $t2_2] 5.0
+
+        # down to the samplers and resets
+        foreach {net x} [list enb [lindex $enb_1 0] enb [lindex $enb_2 0] smpb [lindex $smpb 0] smp [lindex $nor_2 0]] {
+            vwire m2 $x $track($net,top) [expr {$yn + 0.95}]
+        }
+        lassign [lindex $en 1] x y
+        vwire m2 $x $track(enb,top) $y
+        track $track(smp,top) [list $smp_a $smp_b [list [lindex $nor_2 0] $track(smp,top)]]
+        track $track(smpb,top) [list $smpb_a [list [lindex $smpb 0] $track(smpb,top)]]
+        track $track(enb,top) [list $enb_b $enb_c [list [lindex $enb_2 0] $track(enb,top)] \
+            [list $x $track(enb,top)]] 8.8
+        # the first enable finger's drain lands beside the reset's gate riser
+        paint_box m2 [expr {[lindex $enb_b 0] - 0.1}] [expr {$track(enb,top) - 0.15}] \
+            [expr {[lindex $enb_1 0] + 0.1}] [expr {$track(enb,top) + 0.15}]
+        set top [expr {$yr + 1.46}]
+
+        # BL and VREF cross the logic on the fourth metal between grounded shields
+        set top_slot [expr {$top - 0.45}]
+        foreach {name x index} [list BL $bl_x 1 VREF $vref_x 2] {
+            vwire m2 $x [expr {$y8 + 0.95}] $track(bl,top)
+            foreach y [list $track(bl,top) $top_slot] {
+                paint_box m3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+            }
+            via2 $x $track(bl,top)
+            via3 $x $track(bl,top)
+            vwire m4 $x $track(bl,top) $top_slot
+            via3 $x $top_slot
+            via2 $x $top_slot
+            paint_box m2 [expr {$x - 0.13}] [expr {$top_slot - 0.15}] [expr {$x + 0.13}] $top
+            foreach shield [list [expr {$x - 0.45}] [expr {$x + 0.45}]] {
+                paint_box m4 [expr {$shield - 0.1}] [expr {$track(bl,top) - 0.15}] [expr {$shield + 0.1}] [expr {$top_slot + 0.15}]
+                via3 $shield [expr {$yn + 0.25}]
+            }
+            dict set ports $name [port_label $name metal2 [expr {$x - 0.1}] [expr {$top - 0.4}] [expr {$x + 0.1}] $top $index]
+        }
+
+        # SA_EN enters from below and climbs to the logic on a trunk at the left edge
+        set sa_en_stub 1.5
+        paint_box m2 [expr {$sa_en_stub - 0.1}] 0 [expr {$sa_en_stub + 0.1}] 0.75
+        paint_box m3 0.7 0.05 [expr {$sa_en_stub + 0.15}] 0.45
+        via2 $sa_en_stub 0.25
+        via3 0.85 0.25
+        dict set ports SA_EN [port_label SA_EN metal2 [expr {$sa_en_stub - 0.1}] 0 [expr {$sa_en_stub + 0.1}] 0.4 3]
 
         # Sample capacitors side by side on one bottom plate, top plates brought
         # down to the G1 and G2 tracks through the upper metals
@@ -552,16 +646,17 @@ proc sense_amp_draw {} {
         paint_box m4 4.8 $y8 5.2 [expr {$y8 + 0.5}]
 
         # Trunks
-        trunk 0.2 [list 7.15 [expr {$y7 + 0.25}]]
-        trunk 9.75 [list 0.85 [expr {$y8 + 0.25}]]
-        trunk 8.0 [list $track(enb,logic) $track(enb,pair) $track(enb,top)]
-        trunk 8.45 [list $track(smp,logic) $track(smp,top)]
-        trunk 8.9 [list $track(smpb,logic) $track(smpb,top)]
-        trunk 7.55 [list $track(t2,logic) $track(t2,latch)]
+        trunk 0.2 [list [expr {[lindex $supply 0] + 0.25}] [expr {$yr + 0.25}]]
+        trunk 9.75 [list [expr {[lindex $supply 1] + 0.25}] [expr {$yn + 0.25}]]
+        trunk 8.8 [list $track(enb,pair) $track(enb,top)]
+        trunk 0.85 [list 0.25 $track(sa_en,logic)]
+        trunk 7.8 [list $track(t2,latch) $track(t2,logic)]
 
-        # Supply ports on the enable block's straps
-        dict set ports VDD [port_label VDD metal3 0 6.9 $width 7.4 5]
-        dict set ports VSS [port_label VSS metal3 0 0.6 $width 1.1 6]
+        # Supply ports on the output stage's straps
+        foreach name {VDD VSS} y $supply index {5 6} {
+            port_label $name metal3 4.0 $y 6.0 [expr {$y + 0.5}] $index
+            dict set ports $name [list metal3 0.0 $y $width [expr {$y + 0.5}]]
+        }
 
         # Bring the finished cell back to the origin
         box values [expr {$offset - 5}]um -5um [expr {$offset + $width + 5}]um [expr {$top + 5}]um
@@ -572,5 +667,7 @@ proc sense_amp_draw {} {
         property FIXED_BBOX [list 0 0 $width $top]
     }
     save sense_amp
-    return $sense_amp::ports
+    return [dict create {*}[concat {*}[lmap name {BL VREF SA_EN DOUT VDD VSS} {
+        list $name [dict get $sense_amp::ports $name]
+    }]]]
 }
