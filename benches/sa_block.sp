@@ -81,10 +81,11 @@ set up = $&up
 set down = $&down
 
 * timed run: clear, then 40 mV above and 40 mV below the offset
-* The drop differs with the level, so two timed runs correct the levels of the third.
+* The drop differs with the level, so five timed runs correct the levels of the last. The
+* extracted amplifier at ss needs all five, where two left the input 22 mV past its offset.
 alter @vpre[pulse] = [ $supply 0 0.5n 30p 30p 1.5n 2n 3 ]
 alter @ven[pulse] = [ 0 $supply 0.8n 30p 30p 1n 2n 3 ]
-repeat 2
+repeat 5
   alter @vbl[pwl] = [ 0 0.03 1.9n 0.03 2n $up 3.9n $up 4n $down ]
   tran 0.1n 6n
   linearize v(bl)
