@@ -112,9 +112,11 @@ more than a fifth, are in the design failure notes (Design failures, Benches and
 ## Commands
 
     make sim     # the macro at typical: checkerboard and inverse, with its figures
-    make test    # what CI runs: `signoff run` on each configuration, then the project's own tests
+    make test    # what CI runs: `signoff run` on each configuration, the column's kit rules, the project's own tests
+    make layout  # the drawn column in build/layout
+    make crossings  # each block's shortest bench at the crossings, written to doc/crossings.md
 
-Both need the tool `signoff`, the project's sign-off command, which is installed on the
+`make sim` and `make test` need the tool `signoff`, the project's sign-off command, which is installed on the
 project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. While rows stand in signoff/pending the run ends `SIGNOFF OPEN`,
 which is not a sign-off. CI (`.ci/run`) installs the Debian packages the scripts use, checks
@@ -181,14 +183,59 @@ long transient approaches. Under traffic, the hold_burst bench makes 200 back-to
 and reads of ones to row 0 of one column through the sequencer while fifteen rows hold zeros,
 and then reads them back.
 
+### Drawn column
+
+One column is drawn in Magic by layout/column.tcl and layout/sense_amp.tcl (`make layout`, batch
+Magic with the kit's own device generators; no GDS is committed). It holds the sixteen cells,
+the write driver with its discharge switch, and the sense amplifier, under the kit's logic
+rules. Row 0 sits next to the periphery, and WL, RL and the VDD and VSS rails cross the column
+so that sixteen columns abut.
+
+![Drawn column, periphery on the left](doc/column_layout.png)
+
+The picture is made by `make layout_png` (scripts/column_png.py) from the GDS of `make layout`.
+
+| Cell | Size (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|
+| column | 13.5 x 109.5 | 1478 | 214 |
+| bitcell | 13.5 x 4.0 | 54 | 6.1 |
+| write_driver | 13.5 x 13.7 | 185 | 34.6 |
+| sense_amp | 10.0 x 29.8 | 298 | 76.6 |
+
+The write driver sets the column's width. Its twelve devices sit in two rows with Metal2 links
+between their Metal3 channels, and the cell's own devices take only the left 4.5 um of its
+13.5 um. In the sense amplifier the input pair and the latch NMOS are split into fingers in
+A B B A order with shorted dummies at both ends, the two sample capacitors share one bottom
+plate side by side, and BL and VREF reach the samplers on shielded Metal4 tracks of equal
+length. Every cell row has a substrate tie and a well tie.
+
+The column has its own configuration, signoff/column.toml, of kind analog. It runs the kit's
+DRC deck, LVS against ip/column.sp (151 devices), extraction of capacitance only, and one row
+on the column alone: benches/column.sp writes a one and a zero into rows 0 and 15 through the
+extracted column with kit-cell drivers and reads them back, at all five corners. The extracted
+bitline carries 28.0 fF of wiring, 15.3 fF of it to ground, against the 6 fF estimated for the
+schematic. In signoff/rumzo.toml the column and its three parts have their layout key, so
+every bench that uses them simulates the extraction, while macro_schematic still includes the
+schematics with their wire estimates (ip/column_schematic.sp). The estimated loads of the
+word-lines, read-lines, WR_EN and BL_FLOAT across the array are this column's share in the
+schematic view, because the drawn column carries those wires itself.
+
+scripts/kit_rules.tcl measures two of the kit's rules on the drawn column's GDS: LU.b (the
+farthest point of any N+ active outside a well from its nearest substrate tie) and the space
+beside wide lines on Metal1 to Metal5 and TopMetal2. `make kit-rules` prints both, and CI runs
+it on the column after sign-off. On the column it gives 2.43 um against 20 um for LU.b and a
+least margin of 0.08 um (0.30 um of space beside a 0.5 um Metal1 line) for the wide-metal rule.
+The script's tests, in tests/cases/kit_rules/, are small layouts written as text.
+
 ### Files
 
 | Path | Content |
 |---|---|
-| ip/ | one block a file: bitcell, decoder, wl_driver (with the shared wl_rails), rl_driver, write_driver, sense_amp, ladder, idle_buffer; column.sp and rumzo.sp are typed out by scripts/netlists.tcl |
+| ip/ | one block a file: bitcell, decoder, wl_driver (with the shared wl_rails), rl_driver, write_driver, sense_amp, ladder, idle_buffer; column.sp, column_schematic.sp and rumzo.sp are typed out by scripts/netlists.tcl |
+| layout/ | the column's layout script and the sense amplifier's |
 | rtl/ | the sequencer and its d_cosim top |
 | benches/ | ngspice decks, the bench requester and the logic testbenches |
-| scripts/ | netlist generator, sequencer synthesis, logic bench and flow scripts, the command bench of macro_schematic, and the runners of `make hold-currents` and `make standby-split` |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | the project's own tests (`tclsh tests/run.tcl`) |
-| doc/ | the design review table and the design failures met |
+| scripts/ | netlist generator, sequencer synthesis, logic bench and flow scripts, the command bench of macro_schematic, the kit-rule measurement, the column picture, and the runners of `make hold-currents`, `make standby-split` and `make crossings` |
+| signoff/ | the macro's configuration, the drawn column's configuration, the locked limits and the pending list |
+| tests/ | the project's own tests (`tclsh tests/run.tcl`), their cases and the planted faults |
+| doc/ | the design review table, the design failures met, the crossings table and the column picture |
