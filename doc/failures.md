@@ -242,6 +242,41 @@ FIXED_BBOX property that made them hundreds of micrometres across, and signoff r
 rows of six devices with Metal2 links between their Metal3 channels, and the column is 13.5 um
 wide.
 
+**Sense amplifier devices corrupted by moves.** Each device is drawn at the origin and moved
+into place. Moving it east first dragged it across the rails and left slivers of transistor and
+varactor. The script moves north first, then east.
+
+**Old paint in a redrawn amplifier.** `load sense_amp -force` read the previous sense_amp.mag
+back, so shapes of an earlier run survived. The drawing procedure erases the cell first.
+
+**VDD shorted to VSS in LVS.** After the rows moved, the VDD label sat on a VSS strap. Labels are
+now placed from the rail positions.
+
+**First drawn amplifier slow and offset.** The enable logic sat at the bottom of the cell, so
+SMP, SMPB and ENB ran up the cell side by side (SMP 22 fF, 8.7 fF between SMP and SMPB), and
+the extracted amplifier took 674 ps at tt with 19.5 mV of kickback and a -11 mV offset. The
+logic now sits over the samplers, and BL and VREF cross it on shielded Metal4.
+
+**A layout offset of -14.5 mV from D1 and D2.** D2 ran among the tail strips and D1 beside the
+VDD dummies (0.52 against 1.27 fF to TAIL). Making only these two equal in the extracted netlist
+brought the offset to -0.2 mV, which confirmed the cause. The input pair's fingers now face
+drain to drain, and D1 and D2 run mirrored between VDD shields.
+
+**Slow set-reset latch.** Full-height Metal2 gate lines loaded Z and ZB, and the 0.3 um keepers
+took 142 ps from Z to ZB against 66 ps on the schematic. The PMOS rows are turned over so that
+gates join between the rows, which also brought kickback at fs from 17.4 to 14.7 mV.
+
+**Latch balance.** The latch moves about 18 to 25 mV of offset for each fF of imbalance between
+OUTP and OUTN, mostly through T2, and rearranging its tracks swung the offset from -12.7 to
++15.5 mV. Shielding OUTP from OUTN and moving T2 to the centre line made ss slower (950 ps) and
+was taken back, as was joining drains on Metal1 beside the gates (M1.b and M1.e at the 1.04 um
+pitch). The balanced arrangement is kept.
+
+**The drawn amplifier is slower.** With 76.6 fF of wiring, the extracted amplifier decides 40 mV
+past its offset in 523 ps at tt and 893 ps at ss, against 357 and 519 ps on the schematic, and
+kicks BL by 22.3 mV at ff (21.1 on the schematic). The sa bench's two correction runs of the
+timed firing then left the input only 22 mV past the offset at ss, so it corrects five times.
+
 ## Benches and tools
 
 **A d_cosim library rewritten during a run.** make copied a new library over one that a running
@@ -310,3 +345,14 @@ code reads), so the edge keeps its time. The bits at ss agree between the two in
 and the sag differs by 0.3 mV (12.1 and 12.4 mV).
 
 **`>` in ngspice `let`.** It is taken as a redirection; the decks use `gt` and `lt`.
+
+**Two idle cycles in every macro access.** The bench requester raised REQ on the rising edge after
+it saw READY, and the sequencer took it on the next one, so every access of the macro bench
+waited two cycles with READY high: 130 of 579 ns at tt and a fifth of the time points. The
+requester now works on the falling edge, half a cycle after READY rises, which took the run at
+ss from 579 to 516 ns with the same bits (schematic, 2026-12-24).
+
+**kit_rules as a sign-off row.** A command bench must read $SIGNOFF_NETLIST for its figures to
+count as the circuit's, and LU.b and the wide-metal spacing are measured on the GDS. The
+script's figures are therefore printed by `make kit-rules` in the test command, not judged as
+rows, and the kit's own DRC deck judges the same rules in the column's configuration.
