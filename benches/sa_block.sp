@@ -15,14 +15,16 @@ xrtop2 rt1 vref 0 rhigh w=0.5u l=2960u
 xrbot vref 0 0 rhigh w=0.5u l=1184u
 xcref vref 0 cap_cmim w=45u l=45u
 
-* bitline: 15 fF of cap_cmim, set through an NMOS switch that opens before each firing
+* bitline: 37.5 fF of cap_cmim, the drawn column's 28 fF of wiring and about 9 fF of junctions
+* and gates, set through an NMOS switch that opens before each firing
 * Firing 0 sets DOUT low, firing 1 reads a one at its slowest level (400 mV) and
 * firing 2 a stored zero (30 mV). Then a 1 mV/ns ramp gives a 2 mV staircase across the reference,
 * whose first firing only settles the bitline and is not used.
 vbl blsrc 0 pwl(0 0.03 {period-0.1n} 0.03 {period} 0.4 {2*period-0.1n} 0.4 {2*period} 0.03
 + {3*period-0.1n} 0.03 {3*period} {vstart} {tfire} {vstart+(tfire-3*period)*1e6})
-xsw blsrc pre bl 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcbl bl 0 cap_cmim w=3.16u l=3.16u
+* wide enough to settle the bitline within the 0.5 ns that it is closed at ss
+xsw blsrc pre bl 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xcbl bl 0 cap_cmim w=5u l=5u
 
 * controls through kit cells
 vpre prein 0 pulse({vdd} 0 0.5n 30p 30p 1.5n {period} {nstair+3})

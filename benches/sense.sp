@@ -84,10 +84,10 @@ option noopiter
 setplot const
 let supply = 0
 let reference = 0
-let lowa = -0.064
-let higha = 0.064
-let lowb = -0.064
-let highb = 0.064
+let lowa = -0.096
+let higha = 0.096
+let lowb = -0.096
+let highb = 0.096
 let levela = 0
 let levelb = 0
 let runs = 0
@@ -110,13 +110,14 @@ alter @vdis[pwl] = [ 0 $&supply 1n $&supply ]
 alter @vset[pwl] = [ 0 $&supply 30p 0 ]
 alter @ven[pulse] = [ 0 $&supply 0.3n 30p 30p 1n 10n ]
 
-* Bisection of the input between -64 and +64 mV, one firing per run. Every run starts from
+* Bisection of the input between -96 and +96 mV, one firing per run. The drawn amplifier's
+* offset sigma is about 10 mV at tt, so the range holds nine sigma each side. Every run starts from
 * its own operating point, so no firing sees the level of the one before. The switch drops
 * the bitline by about 24 mV as it opens. The first run sets VREF's own level and measures
 * the drop, and each later run corrects for the drop of the run before.
 * Input and decision are read as the post script reads them, at the edges of SA_EN, because
 * DOUT can still be moving when SA_EN falls.
-* Seven runs bring both brackets to about 1.5 mV. The input at the SA_EN edge scatters by up
+* Seven runs bring both brackets to 1.5 mV. The input at the SA_EN edge scatters by up
 * to 0.8 mV from run to run at ss, so runs are added, up to nine, while a bracket is wider
 * than 1.5 mV.
 while (runs lt 9) & ((runs lt 7) | ((higha - lowa) gt 1.5m) | ((highb - lowb) gt 1.5m))

@@ -346,6 +346,14 @@ and the sag differs by 0.3 mV (12.1 and 12.4 mV).
 
 **`>` in ngspice `let`.** It is taken as a redirection; the decks use `gt` and `lt`.
 
+**The sa bench's bitline was the schematic's.** Its 15 fF stood for the schematic's bitline,
+6 fF of estimated wire and the devices on it, and kickback measured on it missed the 15 mV row
+at ff (22.3 mV with the drawn amplifier). The drawn column's bitline carries 28 fF of wiring, so
+the bench's bitline is now 37.5 fF of cap_cmim, and its set switch is four times wider so that
+the larger bitline settles in the 0.5 ns the switch is closed (at 0.3 um the staircase's first
+steps and the timed firings at ss missed their levels by up to 17 mV). Kickback is then 10.8 mV
+at ff and 4.1 to 6.0 mV elsewhere (sa bench on the extracted amplifier, 2026-12-25).
+
 **Two idle cycles in every macro access.** The bench requester raised REQ on the rising edge after
 it saw READY, and the sequencer took it on the next one, so every access of the macro bench
 waited two cycles with READY high: 130 of 579 ns at tt and a fifth of the time points. The
