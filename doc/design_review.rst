@@ -111,8 +111,9 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - The sense bench's offset staircase did not straddle VREF, so offsets below about
        -8 mV were lost (10 of 30 samples at ss).
      - serious
-     - The bench bisects the input between -64 and +64 mV about VREF, one firing a run, and
-       fails a sample whose offset lies outside that range.
+     - The bench bisects the input between -96 and +96 mV about VREF (nine sigma of the drawn
+       amplifier's offset at tt), one firing a run, and fails a sample whose offset lies
+       outside that range. It now reads two drawn columns and the ladder block.
      - sense_margin row, 30 samples a corner; tests of the post script with offsets of both
        signs and garbled input.
    * - R15
@@ -123,8 +124,9 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - Not mended. Three StrongARM attempts failed (the last decides in 874 ps at ss and lifts
        the gates by under 1 mV, but its PMOS inputs near ground give an offset sigma of 19 to
        30 mV), so the two-tail latch is kept and listed.
-     - sa_decision and sa_kickback rows at every corner (sa bench); sense_margin with 30
-       samples a corner; sense_amp_topology in the pending list.
+     - sa_decision and sa_kickback rows at every corner (sa bench, extracted amplifier on the
+       drawn column's bitline load); sense_margin with 30 samples a corner on the extracted
+       column; sense_amp_topology in the pending list.
    * - S1
      - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
        rarely contain a 1.6% cell.
@@ -138,8 +140,8 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - The 16 pull-ups and ground switches share one header and one footer that are off at
        rest, which brought the standby VIDLE error at ff from about 95 mV to about 6 mV in
        the hold bench.
-     - hold bench (all 16 drivers on the ladder, buffer off); a standby VIDLE error row is
-       pending.
+     - standby_vidle_error row on the hold bench (all 16 drivers on the ladder, buffer off,
+       30 samples a corner): 8.3 mV at ff against 9 mV, mean + 3 sigma.
    * - S3
      - A write has no hold time between word-line fall and bitline discharge.
      - serious
