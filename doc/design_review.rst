@@ -30,7 +30,8 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
    * - R2
      - The idle buffer cannot return the word-line charge of back-to-back accesses.
      - serious
-     - Class-AB idle buffer, 10 pF of cap_cmim on VIDLE, KEEP held for a six-cycle tail.
+     - Class-AB idle buffer, 20 pF of cap_cmim on VIDLE (10 pF until the drawn column showed
+       28 fF of wire on each word-line), KEEP held for a six-cycle tail.
      - idle_buffer_stability and idle_buffer_startup rows (idlebuf bench); idle_sag row
        (macro bench).
    * - R3

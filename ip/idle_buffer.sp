@@ -52,10 +52,16 @@ xnen ns keepd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * standby path, the ladder holds VIDLE while KEEP is low
 xst VSEL keepb VIDLE VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* decoupling, 10 pF on VIDLE and 1 pF on the tap
+* decoupling, 20 pF on VIDLE and 1 pF on the tap
+* The drawn array's word-lines carry 28 fF of wire each, so an access returns about 100 fC
+* to VIDLE. 20 pF keeps that step near 5 mV; it sits in MIM over the array.
 xcs VSEL VSS cap_cmim w=26u l=26u
 xc0 VIDLE VSS cap_cmim w=41u l=41u
 xc1 VIDLE VSS cap_cmim w=41u l=41u
 xc2 VIDLE VSS cap_cmim w=41u l=41u
 xc3 VIDLE VSS cap_cmim w=41u l=41u
+xc4 VIDLE VSS cap_cmim w=41u l=41u
+xc5 VIDLE VSS cap_cmim w=41u l=41u
+xc6 VIDLE VSS cap_cmim w=41u l=41u
+xc7 VIDLE VSS cap_cmim w=41u l=41u
 .ends idle_buffer
