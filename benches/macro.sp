@@ -3,10 +3,6 @@
 .include ip/column.sp
 vdd vdd 0 {vdd}
 
-* A truncation tolerance of 15 in place of 7 takes a sixth of the time points, with the same
-* bits and the sag within 0.2 mV (schematic at ss).
-.option xtrtol=15
-
 * The 1 GHz clock reaches only the sequencer's logic, so it is an XSPICE oscillator:
 * an analog clock would add four breakpoints a cycle to the whole macro.
 vosc osc 0 0.5

@@ -53,16 +53,22 @@ proc slurp {path} {
     return $text
 }
 
-# one signoff sim a crossing; a failed run stops the target
+# One signoff sim a crossing. It exits non-zero when a row is missed, which the table shows;
+# a run fails only when its table is missing or a figure was not measured.
+# With the argument "report", the tables of the last runs are written out again.
 set failed {}
 set tables {}
+set report_only [expr {[lindex $argv 0] eq "report"}]
 dict for {name corner} $crossings {
     set out [file join $build $name]
     set log [file join $build $name.log]
-    set status [catch {exec signoff sim $config {*}[dict keys $benches] --corner $name -j 2 --schematic \
-        --samples $samples --out $out > $log 2>@1}]
+    if {!$report_only} {
+        catch {exec signoff sim $config {*}[dict keys $benches] --corner $name -j 2 --schematic \
+            --samples $samples --out $out > $log 2>@1}
+    }
     set table [file join $out spec table.md]
-    if {$status || ![file exists $table]} {
+    if {![file exists $table] || ![file exists $log]
+            || [regexp -line {not measured|exited with|gave no value} [slurp $log]]} {
         lappend failed $name
         continue
     }
