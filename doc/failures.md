@@ -364,3 +364,9 @@ ss from 579 to 516 ns with the same bits (schematic, 2026-12-24).
 count as the circuit's, and LU.b and the wide-metal spacing are measured on the GDS. The
 script's figures are therefore printed by `make kit-rules` in the test command, not judged as
 rows, and the kit's own DRC deck judges the same rules in the column's configuration.
+
+**A looser truncation tolerance, not adopted.** With xtrtol 15 in place of 7, the schematic macro
+at ss took 14.6 against 17.1 minutes with the same bits and a sag 0.15 mV larger. A deck's own
+`.option xtrtol` does not override the configuration's (the same run with both lines gave the
+sag of xtrtol 7 to the last digit), and a change in the configuration would move every bench's
+figures, so the tolerance stays at 7.
