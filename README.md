@@ -227,6 +227,17 @@ it on the column after sign-off. On the column it gives 2.43 um against 20 um fo
 least margin of 0.08 um (0.30 um of space beside a 0.5 um Metal1 line) for the wide-metal rule.
 The script's tests, in tests/cases/kit_rules/, are small layouts written as text.
 
+### Crossings
+
+Outside CI, `make crossings` runs each block's shortest bench (ladder, idlebuf, sa, write,
+hold, seq_cosim and read) on the schematic at four corners that the specification's ranges
+allow and the sign-off corners do not visit: sf at 1.32 V and -20 C, ff at 1.08 V and 85 C, ss
+with fast passives and ff with slow passives. doc/crossings.md holds every row at each of them
+(runs of 2026-12-25, 3 fixed-seed samples for the rows that take samples). Every block works
+at every crossing and the read cycle stays under 6.8 ns. The hold ratio rows miss at the two
+cold crossings as they do at ss, and the standby VIDLE error reaches 11.2 mV against 9 mV at ff
+with slow passives. Both are listed in signoff/pending.
+
 ### Files
 
 | Path | Content |
