@@ -1,7 +1,7 @@
 * Rumzo standby by supply group: the standby deck with one source for each group of the macro
 .include "$ROOT/build/power/column_split.sp"
 .include "$ROOT/build/power/rumzo_split.sp"
-.include "$ROOT/build/power/pattern_ic.sp"
+.include "$ROOT/build/power/pattern_ic_schematic.sp"
 
 * cells, row periphery, column periphery, ladder with idle buffer, kit cells
 vdd vdd 0 {vdd}

@@ -3,7 +3,7 @@
 POWER_BUILD := build/power
 STANDBY_COSIM := $(POWER_BUILD)/rumzo_standby_cosim.so
 ENERGY_COSIM := $(POWER_BUILD)/rumzo_energy_cosim.so
-POWER_PATTERN := $(POWER_BUILD)/pattern_ic.sp
+POWER_PATTERN := $(POWER_BUILD)/pattern_ic.sp $(POWER_BUILD)/pattern_ic_schematic.sp
 
 .PHONY: power
 power: $(STANDBY_COSIM) $(ENERGY_COSIM) $(POWER_PATTERN)
@@ -30,6 +30,10 @@ $(STANDBY_COSIM): benches/power_requester.sv rtl/sequencer.sv
 $(ENERGY_COSIM): benches/power_requester.sv rtl/sequencer.sv
 	$(call vlnggen_power,rumzo_energy_cosim,$(POWER_BUILD)/energy)
 
-$(POWER_PATTERN): benches/power_pattern.tcl
+$(POWER_BUILD)/pattern_ic.sp: benches/power_pattern.tcl
 	mkdir -p $(POWER_BUILD)
-	tclsh benches/power_pattern.tcl $@
+	tclsh benches/power_pattern.tcl $@ drawn
+
+$(POWER_BUILD)/pattern_ic_schematic.sp: benches/power_pattern.tcl
+	mkdir -p $(POWER_BUILD)
+	tclsh benches/power_pattern.tcl $@ schematic
