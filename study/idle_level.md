@@ -23,7 +23,7 @@ rungs of rhigh against 1000, and the diodes are 0.15/20 um each.
 
 ## Results
 
-All figures are from the schematic, through `signoff sim` on this machine with two jobs. The
+All figures are from the schematic, through `signoff sim` on this machine. The
 hold rows are mean - 3 sigma (hold_zero mean + 3 sigma) of 30 fixed-seed samples a corner.
 The ladder, standby and idle buffer figures are nominal, and the sense figures come from 5
 samples at ss. "Before" is the fixed fraction, run the same way.
@@ -85,16 +85,18 @@ the tap 77 rungs below the foot). Its rows still hold, but with less room at ss.
 | Burst sag now | 12.5 | 18.5 | 7.5 | 14.6 | 9.9 |
 
 The bench's sag grows with the level, because every word-line that returns to VIDLE takes
-its charge at that level. The macro's own figure did not follow it at ss. The checkerboard
-(nominal) gives these, against the figures recorded for the fixed fraction in the macro runs
-of 2026-12-24, which were not run again here.
+its charge at that level, and the macro follows it. The checkerboard (nominal) gives 0 wrong
+bits at every corner. Its idle_sag is 8.1 mV at tt against 7.2 mV for the fixed fraction run
+the same way, so the figures recorded in the open items for the macro runs of 2026-12-24
+(11.3 mV at tt) do not compare with these. At ss the new level puts idle_sag at 11.5 mV,
+over the 10 mV row. The fixed fraction at ss was not run again in time, and scaled by the
+level it would give about 8 mV, so this row likely gets worse at ss.
 
-| Macro figure | ss | ff |
-|---|---|---|
-| Wrong bits before | 0 | 0 |
-| Wrong bits now | 0 | 0 |
-| idle_sag before (mV, at most 10) | 12.5 | 10.2 |
-| idle_sag now | 11.5 | 6.0 |
+| Macro figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Wrong bits now | 0 | 0 | 0 | 0 | 0 |
+| idle_sag before (mV, at most 10) | 7.2 | | | | |
+| idle_sag now | 8.1 | 11.5 | 6.0 | 8.5 | 7.0 |
 
 The hold_burst bench at sf (nominal) gives a stored zero of 17.4 mV after the burst (20.1
 before), a peak of 32.0 mV (32) and 5.8 mV at the longest codes (9.7), with every bit read
@@ -133,10 +135,10 @@ samples), and the pair gives VIDLE a sigma of 1.0 to 1.3 mV in the hold bench.
 ## Failures met
 
 - **Foot diodes with the default tap on the foot.** Four 0.15/10 um NMOS in parallel, with
-  VIDLE at the foot itself, met every hold row (hold_traffic 0.54 at sf, 1.39 at ss) and cut
-  standby at ff further (129 mV at ff), but VIDLE reached 275 mV at ss. The idle buffer's
-  phase margin there fell to 60.07 deg against 60, its start-up error rose to 4.08 mV and its
-  burst sag to 21.8 mV. Cause: a wide diode at about 10 nA each sits deep in subthreshold and
+  VIDLE at the foot itself, met every hold row (hold_traffic 0.54 at sf, 1.39 at ss) and put
+  VIDLE at 129 mV at ff, but VIDLE reached 275 mV at ss. The idle buffer's phase margin
+  there fell to 60.07 deg against 60, its start-up error rose to 4.08 mV and its burst sag
+  to 21.8 mV. Cause: a wide diode at about 10 nA each sits deep in subthreshold and
   falls by 0.8 mV/K. Fix: two 0.15/20 um diodes and the default tap at 0.846 of the foot.
 - **Taps above the foot.** With the taps on the string above the foot, VIDLE takes a share
   of VDD, which is 0.12 V lower at sf than at tt, and two codes below the default need at
@@ -149,15 +151,20 @@ samples), and the pair gives VIDLE a sigma of 1.0 to 1.3 mV in the hold bench.
 - **Hold bench vectors after a second operating point.** ngspice starts a new plot at each
   `op`, so a `let` vector of the first was gone ("vector vi is not available"). The value is
   carried in a string variable.
+- **Idle sag at ss.** The macro's idle_sag at ss is 11.5 mV against 10, since the sag
+  follows the higher level there. Not mended. A lower ss level (a less steep foot) or a
+  stronger buffer output would be the next step.
 - **Start-up at ss is slower.** VIDLE settles in 452 us at ss against 349 us before, because
   the diodes carry little current there. Not mended. The power-up time is not stated yet.
 
 ## What was run
 
-`signoff sim signoff/rumzo.toml` with `--schematic` and `-j 2` for hold (5 corners, 30
-samples), ladder (5 corners), idlebuf (5 corners), standby (tt, ff), sense (ss, 5 samples),
-hold_burst (sf, both code sets) and macro (ss, ff), each before and after except hold_burst
-and macro. The read, write, energy, macro_schematic and crossing benches were not run, nor
-the macro at tt, sf and fs. The column is not drawn, so nothing ran on an extraction. In
-`signoff sim` the tt-only standby row was also judged on the ff figure, so that run printed
-a miss at ff that the configuration does not ask for.
+`signoff sim signoff/rumzo.toml` with `--schematic`, two jobs at a time, for hold (5
+corners, 30 samples), ladder (5 corners), idlebuf (5 corners), standby (tt, ff) and sense
+(ss, 5 samples), each before and after. hold_burst ran after only (sf, both code sets), and
+its before figures are those recorded in the open items. The macro ran at every corner after
+and at tt before. The ladder ramp ran through study/idle_level.toml. The read, write, energy, macro_schematic and crossing
+benches were not run, and `make hold-currents` was not run again with the changed hold
+bench. The column is not drawn, so nothing ran on an extraction. In `signoff sim` the
+tt-only standby row was also judged on the ff figure, so that run printed a miss at ff that
+the configuration does not ask for.
