@@ -164,7 +164,8 @@ corners, 30 samples), ladder (5 corners), idlebuf (5 corners), standby (tt, ff) 
 (ss, 5 samples), each before and after. hold_burst ran after only (sf, both code sets), and
 its before figures are those recorded in the open items. The macro ran at every corner after
 and at tt before. The ladder ramp ran through study/idle_level.toml. The read, write, energy, macro_schematic and crossing
-benches were not run, and `make hold-currents` was not run again with the changed hold
+benches were not run. `make hold-currents` stops at once without the drawn column
+(build/layout/column.mag, which was not built here), so it did not run with the changed hold
 bench. The column is not drawn, so nothing ran on an extraction. In `signoff sim` the
 tt-only standby row was also judged on the ff figure, so that run printed a miss at ff that
 the configuration does not ask for.
