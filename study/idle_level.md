@@ -89,13 +89,12 @@ its charge at that level, and the macro follows it. The checkerboard (nominal) g
 bits at every corner. Its idle_sag is 8.1 mV at tt against 7.2 mV for the fixed fraction run
 the same way, so the figures recorded in the open items for the macro runs of 2026-12-24
 (11.3 mV at tt) do not compare with these. At ss the new level puts idle_sag at 11.5 mV,
-over the 10 mV row. The fixed fraction at ss was not run again in time, and scaled by the
-level it would give about 8 mV, so this row likely gets worse at ss.
+over the 10 mV row, where the fixed fraction run the same way gives 9.1 mV.
 
 | Macro figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Wrong bits now | 0 | 0 | 0 | 0 | 0 |
-| idle_sag before (mV, at most 10) | 7.2 | | | | |
+| idle_sag before (mV, at most 10) | 7.2 | 9.1 | | | |
 | idle_sag now | 8.1 | 11.5 | 6.0 | 8.5 | 7.0 |
 
 The hold_burst bench at sf (nominal) gives a stored zero of 17.4 mV after the burst (20.1
@@ -151,8 +150,8 @@ samples), and the pair gives VIDLE a sigma of 1.0 to 1.3 mV in the hold bench.
 - **Hold bench vectors after a second operating point.** ngspice starts a new plot at each
   `op`, so a `let` vector of the first was gone ("vector vi is not available"). The value is
   carried in a string variable.
-- **Idle sag at ss.** The macro's idle_sag at ss is 11.5 mV against 10, since the sag
-  follows the higher level there. Not mended. A lower ss level (a less steep foot) or a
+- **Idle sag at ss.** The macro's idle_sag at ss is 11.5 mV against 10 (9.1 mV with the
+  fixed fraction), since the sag follows the higher level there. Not mended. A lower ss level (a less steep foot) or a
   stronger buffer output would be the next step.
 - **Start-up at ss is slower.** VIDLE settles in 452 us at ss against 349 us before, because
   the diodes carry little current there. Not mended. The power-up time is not stated yet.
@@ -163,7 +162,7 @@ samples), and the pair gives VIDLE a sigma of 1.0 to 1.3 mV in the hold bench.
 corners, 30 samples), ladder (5 corners), idlebuf (5 corners), standby (tt, ff) and sense
 (ss, 5 samples), each before and after. hold_burst ran after only (sf, both code sets), and
 its before figures are those recorded in the open items. The macro ran at every corner after
-and at tt before. The ladder ramp ran through study/idle_level.toml. The read, write, energy, macro_schematic and crossing
+and at tt and ss before. The ladder ramp ran through study/idle_level.toml. The read, write, energy, macro_schematic and crossing
 benches were not run. `make hold-currents` stops at once without the drawn column
 (build/layout/column.mag, which was not built here), so it did not run with the changed hold
 bench. The column is not drawn, so nothing ran on an extraction. In `signoff sim` the
