@@ -105,8 +105,7 @@ point now sets them from the ladder.
 ### Start-up
 
 After a 10 us supply ramp, with KEEP low and the ladder alone, VIDLE comes within 1 mV of its
-final level at the times below (study/ladder_ramp.sp, `signoff sim study/idle_level.toml
-ladder_ramp`). The slow node is the foot: at ss the diodes carry some 7 nA, and the taps
+final level at the times below (benches/ladder_ramp.sp, `make ladder-ramp`). The slow node is the foot: at ss the diodes carry some 7 nA, and the taps
 settle through their small-signal resistance into the 10 pF on VIDLE.
 
 | Corner | tt | ss | ff | sf | fs |
@@ -162,9 +161,9 @@ samples), and the pair gives VIDLE a sigma of 1.0 to 1.3 mV in the hold bench.
 corners, 30 samples), ladder (5 corners), idlebuf (5 corners), standby (tt, ff) and sense
 (ss, 5 samples), each before and after. hold_burst ran after only (sf, both code sets), and
 its before figures are those recorded in the open items. The macro ran at every corner after
-and at tt and ss before. The ladder ramp ran through study/idle_level.toml. The read, write, energy, macro_schematic and crossing
-benches were not run. `make hold-currents` stops at once without the drawn column
-(build/layout/column.mag, which was not built here), so it did not run with the changed hold
-bench. The column is not drawn, so nothing ran on an extraction. In `signoff sim` the
+and at tt and ss before. The ladder ramp ran as `make ladder-ramp` does. The read, write, energy, macro_schematic and crossing
+benches were not run. `make hold-currents` did not run with the changed hold bench.
+These runs were made on the schematic before the column was drawn, with 10 pF on VIDLE. The
+figures of the drawn column with 20 pF on VIDLE are in the README's results. In `signoff sim` the
 tt-only standby row was also judged on the ff figure, so that run printed a miss at ff that
 the configuration does not ask for.
