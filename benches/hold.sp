@@ -25,10 +25,7 @@ xbtrim0 trim0 trim0_s vdd 0 sg13g2_buf_1
 vtrim1 trim1_s 0 {vdd}
 xbtrim1 trim1 trim1_s vdd 0 sg13g2_buf_1
 xrails acc act actb idleg vddw vssw vdd 0 wl_rails
-xladder trim0 trim1 keep vtap vref vdd 0 ladder
-* tap current, and a source that can take over the rows' load to find the unloaded tap
-vtap vtap vidle 0
-iback 0 vidle dc 0
+xladder trim0 trim1 keep vidle vref vdd 0 ladder
 * every row driver of the macro hangs on VIDLE
 xwl0 sel wl_en act actb idleg vidle wl0 vddw vssw vdd 0 wl_driver
 xrl0 sel rl_en rl0 vdd 0 rl_driver
@@ -169,62 +166,62 @@ vst15 st15 0 0.15
 
 * row drivers
 .nodeset v(xwl0.xb)={vdd} v(xwl0.s1)=0 v(xwl0.x)=0 v(xwl0.pg)={vdd} v(xwl0.p1)=0 v(xwl0.p2)=0
-+ v(xwl0.pgb)=0 v(xwl0.g1)=0 v(xwl0.g2)=0 v(xwl0.gndg)=0 v(xwl0.gndb)={vdd} v(wl0)='0.17*vdd'
++ v(xwl0.pgb)=0 v(xwl0.g1)=0 v(xwl0.g2)=0 v(xwl0.gndg)=0 v(xwl0.gndb)={vdd} v(wl0)='0.155*vdd'
 + v(xrl0.rlb)={vdd} v(xrl0.na)=0 v(rl0)=0
 .nodeset v(xwl1.xb)={vdd} v(xwl1.s1)=0 v(xwl1.x)=0 v(xwl1.pg)={vdd} v(xwl1.p1)=0 v(xwl1.p2)=0
-+ v(xwl1.pgb)=0 v(xwl1.g1)=0 v(xwl1.g2)=0 v(xwl1.gndg)=0 v(xwl1.gndb)={vdd} v(wl1)='0.17*vdd'
++ v(xwl1.pgb)=0 v(xwl1.g1)=0 v(xwl1.g2)=0 v(xwl1.gndg)=0 v(xwl1.gndb)={vdd} v(wl1)='0.155*vdd'
 + v(xrl1.rlb)={vdd} v(xrl1.na)=0 v(rl1)=0
 .nodeset v(xwl2.xb)={vdd} v(xwl2.s1)=0 v(xwl2.x)=0 v(xwl2.pg)={vdd} v(xwl2.p1)=0 v(xwl2.p2)=0
-+ v(xwl2.pgb)=0 v(xwl2.g1)=0 v(xwl2.g2)=0 v(xwl2.gndg)=0 v(xwl2.gndb)={vdd} v(wl2)='0.17*vdd'
++ v(xwl2.pgb)=0 v(xwl2.g1)=0 v(xwl2.g2)=0 v(xwl2.gndg)=0 v(xwl2.gndb)={vdd} v(wl2)='0.155*vdd'
 + v(xrl2.rlb)={vdd} v(xrl2.na)=0 v(rl2)=0
 .nodeset v(xwl3.xb)={vdd} v(xwl3.s1)=0 v(xwl3.x)=0 v(xwl3.pg)={vdd} v(xwl3.p1)=0 v(xwl3.p2)=0
-+ v(xwl3.pgb)=0 v(xwl3.g1)=0 v(xwl3.g2)=0 v(xwl3.gndg)=0 v(xwl3.gndb)={vdd} v(wl3)='0.17*vdd'
++ v(xwl3.pgb)=0 v(xwl3.g1)=0 v(xwl3.g2)=0 v(xwl3.gndg)=0 v(xwl3.gndb)={vdd} v(wl3)='0.155*vdd'
 + v(xrl3.rlb)={vdd} v(xrl3.na)=0 v(rl3)=0
 .nodeset v(xwl4.xb)={vdd} v(xwl4.s1)=0 v(xwl4.x)=0 v(xwl4.pg)={vdd} v(xwl4.p1)=0 v(xwl4.p2)=0
-+ v(xwl4.pgb)=0 v(xwl4.g1)=0 v(xwl4.g2)=0 v(xwl4.gndg)=0 v(xwl4.gndb)={vdd} v(wl4)='0.17*vdd'
++ v(xwl4.pgb)=0 v(xwl4.g1)=0 v(xwl4.g2)=0 v(xwl4.gndg)=0 v(xwl4.gndb)={vdd} v(wl4)='0.155*vdd'
 + v(xrl4.rlb)={vdd} v(xrl4.na)=0 v(rl4)=0
 .nodeset v(xwl5.xb)={vdd} v(xwl5.s1)=0 v(xwl5.x)=0 v(xwl5.pg)={vdd} v(xwl5.p1)=0 v(xwl5.p2)=0
-+ v(xwl5.pgb)=0 v(xwl5.g1)=0 v(xwl5.g2)=0 v(xwl5.gndg)=0 v(xwl5.gndb)={vdd} v(wl5)='0.17*vdd'
++ v(xwl5.pgb)=0 v(xwl5.g1)=0 v(xwl5.g2)=0 v(xwl5.gndg)=0 v(xwl5.gndb)={vdd} v(wl5)='0.155*vdd'
 + v(xrl5.rlb)={vdd} v(xrl5.na)=0 v(rl5)=0
 .nodeset v(xwl6.xb)={vdd} v(xwl6.s1)=0 v(xwl6.x)=0 v(xwl6.pg)={vdd} v(xwl6.p1)=0 v(xwl6.p2)=0
-+ v(xwl6.pgb)=0 v(xwl6.g1)=0 v(xwl6.g2)=0 v(xwl6.gndg)=0 v(xwl6.gndb)={vdd} v(wl6)='0.17*vdd'
++ v(xwl6.pgb)=0 v(xwl6.g1)=0 v(xwl6.g2)=0 v(xwl6.gndg)=0 v(xwl6.gndb)={vdd} v(wl6)='0.155*vdd'
 + v(xrl6.rlb)={vdd} v(xrl6.na)=0 v(rl6)=0
 .nodeset v(xwl7.xb)={vdd} v(xwl7.s1)=0 v(xwl7.x)=0 v(xwl7.pg)={vdd} v(xwl7.p1)=0 v(xwl7.p2)=0
-+ v(xwl7.pgb)=0 v(xwl7.g1)=0 v(xwl7.g2)=0 v(xwl7.gndg)=0 v(xwl7.gndb)={vdd} v(wl7)='0.17*vdd'
++ v(xwl7.pgb)=0 v(xwl7.g1)=0 v(xwl7.g2)=0 v(xwl7.gndg)=0 v(xwl7.gndb)={vdd} v(wl7)='0.155*vdd'
 + v(xrl7.rlb)={vdd} v(xrl7.na)=0 v(rl7)=0
 .nodeset v(xwl8.xb)={vdd} v(xwl8.s1)=0 v(xwl8.x)=0 v(xwl8.pg)={vdd} v(xwl8.p1)=0 v(xwl8.p2)=0
-+ v(xwl8.pgb)=0 v(xwl8.g1)=0 v(xwl8.g2)=0 v(xwl8.gndg)=0 v(xwl8.gndb)={vdd} v(wl8)='0.17*vdd'
++ v(xwl8.pgb)=0 v(xwl8.g1)=0 v(xwl8.g2)=0 v(xwl8.gndg)=0 v(xwl8.gndb)={vdd} v(wl8)='0.155*vdd'
 + v(xrl8.rlb)={vdd} v(xrl8.na)=0 v(rl8)=0
 .nodeset v(xwl9.xb)={vdd} v(xwl9.s1)=0 v(xwl9.x)=0 v(xwl9.pg)={vdd} v(xwl9.p1)=0 v(xwl9.p2)=0
-+ v(xwl9.pgb)=0 v(xwl9.g1)=0 v(xwl9.g2)=0 v(xwl9.gndg)=0 v(xwl9.gndb)={vdd} v(wl9)='0.17*vdd'
++ v(xwl9.pgb)=0 v(xwl9.g1)=0 v(xwl9.g2)=0 v(xwl9.gndg)=0 v(xwl9.gndb)={vdd} v(wl9)='0.155*vdd'
 + v(xrl9.rlb)={vdd} v(xrl9.na)=0 v(rl9)=0
 .nodeset v(xwl10.xb)={vdd} v(xwl10.s1)=0 v(xwl10.x)=0 v(xwl10.pg)={vdd} v(xwl10.p1)=0 v(xwl10.p2)=0
 + v(xwl10.pgb)=0 v(xwl10.g1)=0 v(xwl10.g2)=0 v(xwl10.gndg)=0 v(xwl10.gndb)={vdd}
-+ v(wl10)='0.17*vdd' v(xrl10.rlb)={vdd} v(xrl10.na)=0 v(rl10)=0
++ v(wl10)='0.155*vdd' v(xrl10.rlb)={vdd} v(xrl10.na)=0 v(rl10)=0
 .nodeset v(xwl11.xb)={vdd} v(xwl11.s1)=0 v(xwl11.x)=0 v(xwl11.pg)={vdd} v(xwl11.p1)=0 v(xwl11.p2)=0
 + v(xwl11.pgb)=0 v(xwl11.g1)=0 v(xwl11.g2)=0 v(xwl11.gndg)=0 v(xwl11.gndb)={vdd}
-+ v(wl11)='0.17*vdd' v(xrl11.rlb)={vdd} v(xrl11.na)=0 v(rl11)=0
++ v(wl11)='0.155*vdd' v(xrl11.rlb)={vdd} v(xrl11.na)=0 v(rl11)=0
 .nodeset v(xwl12.xb)={vdd} v(xwl12.s1)=0 v(xwl12.x)=0 v(xwl12.pg)={vdd} v(xwl12.p1)=0 v(xwl12.p2)=0
 + v(xwl12.pgb)=0 v(xwl12.g1)=0 v(xwl12.g2)=0 v(xwl12.gndg)=0 v(xwl12.gndb)={vdd}
-+ v(wl12)='0.17*vdd' v(xrl12.rlb)={vdd} v(xrl12.na)=0 v(rl12)=0
++ v(wl12)='0.155*vdd' v(xrl12.rlb)={vdd} v(xrl12.na)=0 v(rl12)=0
 .nodeset v(xwl13.xb)={vdd} v(xwl13.s1)=0 v(xwl13.x)=0 v(xwl13.pg)={vdd} v(xwl13.p1)=0 v(xwl13.p2)=0
 + v(xwl13.pgb)=0 v(xwl13.g1)=0 v(xwl13.g2)=0 v(xwl13.gndg)=0 v(xwl13.gndb)={vdd}
-+ v(wl13)='0.17*vdd' v(xrl13.rlb)={vdd} v(xrl13.na)=0 v(rl13)=0
++ v(wl13)='0.155*vdd' v(xrl13.rlb)={vdd} v(xrl13.na)=0 v(rl13)=0
 .nodeset v(xwl14.xb)={vdd} v(xwl14.s1)=0 v(xwl14.x)=0 v(xwl14.pg)={vdd} v(xwl14.p1)=0 v(xwl14.p2)=0
 + v(xwl14.pgb)=0 v(xwl14.g1)=0 v(xwl14.g2)=0 v(xwl14.gndg)=0 v(xwl14.gndb)={vdd}
-+ v(wl14)='0.17*vdd' v(xrl14.rlb)={vdd} v(xrl14.na)=0 v(rl14)=0
++ v(wl14)='0.155*vdd' v(xrl14.rlb)={vdd} v(xrl14.na)=0 v(rl14)=0
 .nodeset v(xwl15.xb)={vdd} v(xwl15.s1)=0 v(xwl15.x)=0 v(xwl15.pg)={vdd} v(xwl15.p1)=0 v(xwl15.p2)=0
 + v(xwl15.pgb)=0 v(xwl15.g1)=0 v(xwl15.g2)=0 v(xwl15.gndg)=0 v(xwl15.gndb)={vdd}
-+ v(wl15)='0.17*vdd' v(xrl15.rlb)={vdd} v(xrl15.na)=0 v(rl15)=0
++ v(wl15)='0.155*vdd' v(xrl15.rlb)={vdd} v(xrl15.na)=0 v(rl15)=0
 
 * rails, ladder at code 10 and idle buffer off
 .nodeset v(xrails.a1)={vdd} v(xrails.a2)=0 v(xrails.a3)={vdd} v(xrails.accd)=0 v(xrails.accb)={vdd}
 + v(xrails.t1)=0 v(xrails.i1)={vdd} v(act)=0 v(actb)={vdd} v(idleg)={vdd} v(vddw)={vdd}
 + v(vssw)=0
-.nodeset v(xladder.t00)='0.14*vdd' v(xladder.t01)='0.155*vdd' v(xladder.t10)='0.17*vdd'
-+ v(vref)='0.18*vdd' v(xladder.t11)='0.185*vdd' v(xladder.foot)='0.2*vdd' v(xladder.trim0b)={vdd}
-+ v(xladder.trim1b)=0 v(xladder.low)='0.14*vdd' v(xladder.high)='0.17*vdd'
-+ v(xladder.vsel)='0.17*vdd' v(vtap)='0.17*vdd' v(vidle)='0.17*vdd'
+.nodeset v(xladder.t125)='0.125*vdd' v(xladder.t140)='0.140*vdd' v(xladder.t155)='0.155*vdd'
++ v(vref)='0.167*vdd' v(xladder.t170)='0.170*vdd' v(xladder.trim0b)={vdd} v(xladder.trim1b)=0
++ v(xladder.low)='0.125*vdd' v(xladder.high)='0.155*vdd' v(xladder.vsel)='0.155*vdd'
++ v(vidle)='0.155*vdd'
 .nodeset v(xladder.xbuf.keepb)={vdd} v(xladder.xbuf.kdb)={vdd} v(xladder.xbuf.keepd)=0
 + v(xladder.xbuf.ts)=0 v(xladder.xbuf.s)=0 v(xladder.xbuf.a1)=0 v(xladder.xbuf.a2)=0
 + v(xladder.xbuf.d3)={vdd} v(xladder.xbuf.n34)=0 v(xladder.xbuf.o)={vdd}
@@ -234,7 +231,7 @@ vst15 st15 0 0.15
 .nodeset v(bl)=0 v(xcol.blt)=0 v(xcol.xwd.upb)={vdd} v(xcol.xwd.na)=0 v(xcol.xwd.up)=0
 + v(xcol.xwd.no)={vdd} v(xcol.xwd.dng)={vdd}
 .nodeset v(xcol.xsa.enb)={vdd} v(xcol.xsa.en)=0 v(xcol.xsa.sn)={vdd} v(xcol.xsa.smp)={vdd}
-+ v(xcol.xsa.smpb)=0 v(xcol.xsa.g1)=0 v(xcol.xsa.g2)='0.18*vdd' v(xcol.xsa.tail)=0
++ v(xcol.xsa.smpb)=0 v(xcol.xsa.g1)=0 v(xcol.xsa.g2)='0.167*vdd' v(xcol.xsa.tail)=0
 + v(xcol.xsa.d1)=0 v(xcol.xsa.d2)=0 v(xcol.xsa.outp)={vdd} v(xcol.xsa.outn)={vdd}
 + v(xcol.xsa.t2)={vdd} v(xcol.xsa.outpb)=0 v(xcol.xsa.outnb)=0 v(xcol.xsa.z)=0
 + v(xcol.xsa.zb)={vdd} v(xcol.xsa.zi)=0 v(xcol.xsa.zd)={vdd} v(dout)={vdd}
@@ -285,10 +282,9 @@ let zero_mv = 1000*zero
 let one_holds = ok
 let vidle_mv = 1000*vi
 let vref_mv = 1000*v(vref)
-print zero_mv one_holds vidle_mv vref_mv
-let load = i(vtap)
-set load_a = "$&load"
-set vidle_v = "$&vi"
+* the default code's tap sits 155 rungs of 1000 up the string
+let vidle_error_mv = 1000*abs(0.155*v(vdd) - vi)
+print zero_mv one_holds vidle_mv vref_mv vidle_error_mv
 
 * hold ratio, M1's gate at ground
 let r0 = i(v.xf0.vm1) / (i(v.xf0.vm1) + i(vst0))
@@ -332,17 +328,4 @@ let ratio_log10 = log10(r)
 print ratio_log10
 let traffic_log10 = log10(3/7*r + 4/7*$ratio_ground)
 print traffic_log10
-
-* The unloaded tap is no fixed fraction of VDD, since it rides on the ladder's foot diodes.
-* iback takes over the rows' load, twice, until the ladder supplies next to nothing.
-alter vgr dc = 0
-alter iback dc = $load_a
-op
-let load = $load_a + i(vtap)
-set load_a = "$&load"
-alter iback dc = $load_a
-op
-let vidle_error_mv = 1000*abs(v(vtap) - $vidle_v)
-let unloaded_pa = i(vtap)*1e12
-print vidle_error_mv unloaded_pa
 .endc

@@ -143,6 +143,7 @@ xcol bl wl0 wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv wlv
 .ic v(xcol.xc4.st)=0 v(xcol.xc4.stb)={vdd} v(xcol.xc5.st)=0 v(xcol.xc5.stb)={vdd} v(xcol.xc6.st)=0 v(xcol.xc6.stb)={vdd} v(xcol.xc7.st)=0 v(xcol.xc7.stb)={vdd}
 .ic v(xcol.xc8.st)=0 v(xcol.xc8.stb)={vdd} v(xcol.xc9.st)=0 v(xcol.xc9.stb)={vdd} v(xcol.xc10.st)=0 v(xcol.xc10.stb)={vdd} v(xcol.xc11.st)=0 v(xcol.xc11.stb)={vdd}
 .ic v(xcol.xc12.st)=0 v(xcol.xc12.stb)={vdd} v(xcol.xc13.st)=0 v(xcol.xc13.stb)={vdd} v(xcol.xc14.st)=0 v(xcol.xc14.stb)={vdd} v(xcol.xc15.st)=0 v(xcol.xc15.stb)={vdd}
+.ic v(vidle)='0.155*vdd' v(vref)='0.167*vdd'
 
 .control
 save v(vdd) v(vidle) v(burst) v(done) v(err0) v(err1) v(chk0) v(chk1)

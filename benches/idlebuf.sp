@@ -12,13 +12,9 @@ vdb vdb 0 {vdd}
 vk k 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd} 400n {vdd} 400.1n 0)
 xk keep k vdd 0 sg13g2_buf_1
 
-* tap source like the ladder's default tap: 423 rungs up a 500-rung string across two
-* 0.15/20 um diodes, under 1000 rungs to VDD
-xrt vdd foot 0 rhigh w=0.5u l=7089u b=0
-xrf foot sel 0 rhigh w=0.5u l=545.85u b=0
-xrb sel 0 0 rhigh w=0.5u l=2998.6u b=0
-xd0 foot foot 0 0 sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd1 foot foot 0 0 sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* tap source like the ladder's default tap, 0.155 VDD through about 3 Mohm
+xrt vdd sel 0 rhigh w=0.5u l=6002u b=0
+xrb sel 0 0 rhigh w=0.5u l=1100.9u b=0
 
 * Middlebrook voltage injection at the feedback input. It is a gate, so
 * its impedance is far above VIDLE's and voltage injection alone is exact.

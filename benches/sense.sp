@@ -9,9 +9,8 @@ xbtrim0 trim0 low_s vdd 0 sg13g2_buf_1
 xbtrim1 trim1 high_s vdd 0 sg13g2_buf_1
 xbkeep keep low_s vdd 0 sg13g2_buf_1
 xladder trim0 trim1 keep vidle vref vdd 0 ladder
-.nodeset v(xladder.t00)='0.14*vdd' v(xladder.t01)='0.155*vdd' v(xladder.t10)='0.17*vdd'
-+ v(vref)='0.18*vdd' v(xladder.t11)='0.185*vdd' v(xladder.foot)='0.2*vdd' v(xladder.trim0b)={vdd}
-+ v(xladder.trim1b)=0
+.nodeset v(xladder.t125)='0.125*vdd' v(xladder.t140)='0.140*vdd' v(xladder.t155)='0.155*vdd'
++ v(vref)='0.167*vdd' v(xladder.t170)='0.170*vdd' v(xladder.trim0b)={vdd} v(xladder.trim1b)=0
 
 * column a reads a one in row 0 over zeros, column b a zero over ones
 xcola bla wl0 wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu wlu

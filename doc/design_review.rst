@@ -89,19 +89,17 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - Stored ones set standby at ff: 64 ones draw about 15 uA of 18.1 uA through M1 with its
        gate at 0.155 VDD.
      - serious
-     - The idle level now rides on two diode-connected NMOS at the foot of the ladder, with
-       the taps on a 500-rung string across them, so it falls when hot and fast (168 mV at ff
-       against 205). Standby at ff halves to 9.6 uA on the schematic and still misses the
-       2 uA stretch row; standby at tt is 278 nA on the drawn column.
-     - make standby-split at tt and ff; standby and standby_hot rows; ladder_current.
+     - Not mended. The split by supply is measured, and a bank of diode-connected M1
+       replicas fixes M1's current but not the hold ratio, so the fixed fraction stays for now.
+     - make standby-split at tt and ff; standby_hot (stretch) prints 17.5 uA.
    * - R12
      - M4's gate current lifts a stored zero at ss, and the hold fixture could not see it.
      - serious
-     - M4 is the minimum 0.15/0.13 um, the fixture counts every current into ST, and the diode
-       foot raises the idle level when cold (238 mV at ss against 167). hold_ratio and
-       hold_traffic are met at every corner on the drawn column.
+     - M4 is the minimum 0.15/0.13 um, and the fixture counts every current into ST. hold_zero
+       at ss is met (124 mV). The ratio rows now miss at ss and sf, because the fixed idle level
+       is too low when cold; listed.
      - hold_zero, hold_ratio and hold_traffic rows (hold bench, 30 samples a corner); make
-       hold-currents.
+       hold-currents splits the currents by device.
    * - R13
      - A written one has no margin at ss: ST reaches only 0.54 V, the old M3 cannot pull STB
        down before RL falls, and every one of the checkerboard reads as zero.
@@ -130,26 +128,6 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - sa_decision and sa_kickback rows at every corner (sa bench, extracted amplifier on the
        drawn column's bitline load); sense_margin with 30 samples a corner on the extracted
        column; sense_amp_topology in the pending list.
-   * - D1
-     - Review of the diode foot: the study's idle buffer and start-up figures were taken with
-       10 pF on VIDLE. With 20 pF the phase margin at ss is 74.7 deg and VIDLE settles within
-       1 mV 770 us after a 10 us supply ramp at ss, against 588 us with the fixed fraction.
-     - moderate
-     - Figures rerun on the merged design; the start-up time goes to the power-up item.
-     - idlebuf rows; make ladder-ramp; power_up in the pending list.
-   * - D2
-     - Review of the diode foot: the idle sag rises at ss with the higher idle level there.
-     - moderate
-     - Listed with the drawn column's figures under idle_sag; the fix is the buffer's load
-       regulation, not the idle level.
-     - idle_sag row (macro bench, extracted column).
-   * - D3
-     - Review of the diode foot: at the sf, 1.32 V, -20 C crossing hold_traffic is still
-       0.19 decades, and at ff with slow resistors the standby VIDLE error is 10.0 mV.
-     - minor
-     - Both better than with the fixed fraction, both listed (crossing_cold_hold,
-       crossing_ff_wcs).
-     - review runs at the crossings, 3 samples.
    * - S1
      - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
        rarely contain a 1.6% cell.

@@ -169,14 +169,7 @@ at least 3/7 of the time over back-to-back accesses, whatever the phase codes.
 The cell's most important number is M2's off-current, because a zero holds only while M1 at
 the idle level sinks more than M2 sources. Measured by the leak bench (schematic, ST at
 150 mV), a single 0.15/0.13 um PMOS leaks 2.0 pA at tt, 27 C and 136 pA at sf, 1.08 V, 85 C;
-the stack leaks 0.65 pA and 48 pA.
-
-The idle level rides on the foot of the ladder, where two diode-connected NMOS (0.15/20 um)
-sit under the rhigh string to VDD, and the taps lie on a 500-rung string across them. The
-default code takes 0.846 of the foot, so the idle level rises where M1 sinks least (238 mV at
-ss, -20 C) and falls where stored ones leak most (168 mV at ff, 85 C), with 200 mV at tt
-(ladder bench, schematic). VREF is a tap 0.912 of the foot, and each trim step moves the idle
-level by about a tenth. doc/idle_level.md gives the design and its figures.
+the stack leaks 0.65 pA and 48 pA. The idle level is 0.155 of VDD at the default trim code.
 The hold bench measures, for 16 whole copies of the cell per sample with ST forced to 150 mV,
 the worst ratio of M1's sink to every other current into ST (the M2 stack, the gates of M3
 and M4, junctions), and the row hold_ratio keeps its log above log 2 at mean - 3 sigma. When

@@ -149,16 +149,6 @@ amplifier's own offset (270 ps at ff to 519 ps at ss), the largest step on the f
 bitline and the rise of the sampled gates (181 to 396 mV), each at every corner. The step on a
 zero read is 21.1 mV at ff against 15 mV (sa bench, nominal, 2026-12-24).
 
-**Idle level on a diode foot: two layouts of the taps that failed.** With the default tap on
-four 0.15/10 um diodes themselves, every hold row passed and VIDLE fell to 129 mV at ff, but it
-reached 275 mV at ss, where the idle buffer's phase margin dropped to 60.07 deg and its burst
-sag to 21.8 mV: a wide diode deep in subthreshold falls 0.8 mV/K. With the taps on the string
-above the diodes, each tap takes a share of VDD, which is 0.12 V lower at sf, and the best
-case gave 186 mV at sf for 205 mV at tt, with no margin. The taps now sit on a 500-rung string
-across two narrow, long diodes (0.15/20 um, about 0.5 mV/K), as described in the idle level
-note (doc/idle_level.md). A longer bottom string was estimated, not run, to push the standby
-VIDLE error past 9 mV at ff.
-
 ## Macro at ss
 
 **Ones read as zeros at ss.** In the CI run of 2026-12-24 the checkerboard gave 0 wrong bits
@@ -227,8 +217,8 @@ standby-split, 2026-12-24, nominal devices), the 18.1 uA at ff is 16.7 uA in the
 which 64 stored ones draw about 15.0 uA through M1 with its gate at 205 mV. The rest is 0.76 uA
 in the write drivers and sense amplifiers, 0.27 uA in the row drivers and decoder, 0.26 uA in
 the six control buffers and 91 nA in the ladder. At tt the total is 220 nA, 146 nA of it in
-the cells. A fixed fraction of VDD was kept at first, because the replica bank did not meet hold and
-standby together (above); the diode foot has since replaced it.
+the cells. A fixed fraction of VDD is kept as the idle level for now, because the replica bank
+does not meet hold and standby together (above). Open.
 
 ## Column layout
 

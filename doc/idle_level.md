@@ -1,4 +1,8 @@
-# Idle level on a diode foot
+# Idle level on a diode foot (study, not in the design)
+
+This scheme is kept on the branch idle-level-foot and is not part of the macro yet: with it, the
+schematic macro at fs stopped on a time step too small in the KEEP buffer at 91 ns (CI run of
+2026-12-25 at 02:32), so the fixed fraction of VDD stays until that run passes.
 
 The idle word-line level VIDLE used to be a fixed 0.155 of VDD. It now rides on the foot of
 the ladder, where two narrow, long NMOS in diode connection sit under the 1000-rung string
