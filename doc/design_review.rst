@@ -128,6 +128,27 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - sa_decision and sa_kickback rows at every corner (sa bench, extracted amplifier on the
        drawn column's bitline load); sense_margin with 30 samples a corner on the extracted
        column; sense_amp_topology in the pending list.
+   * - D1
+     - Review of the idle level on a diode foot (a study, kept apart): its idle buffer and
+       start-up figures were taken with 10 pF on VIDLE. With 20 pF the phase margin at ss is
+       74.7 deg and VIDLE settles within 1 mV 770 us after a 10 us supply ramp at ss, against
+       588 us with the fixed fraction.
+     - moderate
+     - Figures rerun on the merged design; the start-up time belongs to the power-up item.
+     - idlebuf rows; the ramp deck of the study.
+   * - D2
+     - Review of the diode foot: the idle sag rises at ss with the higher idle level there
+       (17.3 mV on the drawn column).
+     - moderate
+     - Listed under idle_sag; the fix is the buffer's load regulation, not the idle level.
+     - idle_sag row (macro bench, extracted column).
+   * - D3
+     - Review of the diode foot: at the sf, 1.32 V, -20 C crossing hold_traffic is still
+       0.19 decades, and at ff with slow resistors the standby VIDLE error is 10.0 mV.
+     - minor
+     - Both better than with the fixed fraction, both listed (crossing_cold_hold,
+       crossing_ff_wcs).
+     - review runs at the crossings, 3 samples.
    * - S1
      - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
        rarely contain a 1.6% cell.

@@ -26,51 +26,63 @@ access device, whose word-line rests at a raised idle level (VIDLE) instead of g
 
 ## Results
 
-Every figure below comes from the schematic (no part of the macro is drawn yet). Figures
-named "CI" come from the CI run on a clean clone of 2026-12-24 at 21:29, and the others from
-`signoff sim` runs of one bench at one corner made on 2026-12-24. Mismatch figures use 30
-fixed-seed samples a corner.
+The column (cells, write driver with discharge switch, sense amplifier) is drawn and every
+bench that uses it simulates its capacitance extraction; the rest of the macro (decoder, row
+drivers, ladder, idle buffer, control buffers) is schematic. signoff labels a row "on the
+schematic" whenever any block of its bench is schematic, so the column's rows below say which
+view the column had. macro_schematic forces the column's schematic with its estimated wire
+loads. Every figure comes from the CI run on a clean clone of 2026-12-25 at 03:17 (commit dfcc154). Mismatch
+figures use 30 fixed-seed samples a corner.
 
-| Row | Limit | Figure | Corner | Run | Status |
+| Row | Limit | Figure | Corner | Bench, column view | Status |
 |---|---|---|---|---|---|
-| function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits | tt | macro, CI | met |
-| checkerboard (and checkerboard_schematic) | 0 bits | 0 bits at every corner | all | macro and macro_schematic, CI | met on the schematic; the column is not drawn |
-| read_cycle, clock edge to latched data | 8 ns | 6.74 ns | ss | read, CI | met on the schematic |
-| sense_margin, mean - 3 sigma | 40 mV | 197 (tt), 173 (ss), 214 (ff), 175 (sf), 218 (fs) mV | all | sense, on its own 16-cell bitlines, CI | met on the schematic |
-| hold_zero, mean + 3 sigma | 150 mV | 0.5 (tt), 124 (ss), 2.7 (ff), 7.3 (sf), 1.0 (fs) mV | all | hold, CI | met |
-| hold_one | every sample | every sample | all | hold, CI | met |
-| standby, 75% zeros, ladder included | 400 nA | 220 nA | tt | standby, CI | met |
-| standby_hot (stretch) | 2 uA | 18.1 uA | ff | standby, CI | missed |
-| energy per access, two reads per write | 3 pJ | 3.89 pJ (sequencer 2.35 pJ) | tt | energy, CI | missed |
-| ladder_current | 100 nA | 33.8 to 91.5 nA (91.5 at ff) | all | ladder, CI | met |
-| idle_buffer_stability, phase margin | 60 deg | 66 to 74 deg | all | idlebuf, CI | met |
-| idle_buffer_startup | 5 mV | 1.5 to 2.7 mV | all | idlebuf, CI | met |
-| sequencer_bench, failures | 0 | 0 over 6169 accesses and all 512 codes | - | sequencer, CI | met |
-| sequencer_reset, unknown outputs | 0 | 0 | - | sequencer (Icarus), CI | met |
-| sequencer_violations | 0 | 0 | - | seqflow, CI | met |
-| sequencer_slack_slow | 0 ns | -0.48 ns | slow library | seqflow, CI | missed |
-| sequencer_slack_fast | 0 ns | +0.18 ns | fast library | seqflow, CI | met |
+| function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits | tt | macro, extracted | met |
+| checkerboard | 0 bits | 0 bits at every corner | all | macro, extracted | met |
+| checkerboard_schematic | 0 bits | 0 bits at every corner | all | macro_schematic, schematic | met |
+| read_cycle, clock edge to latched data | 8 ns | 7.12 ns | ss | read, extracted | met |
+| read_cycle_stretch | 5 ns | 7.12 ns | ss | read, extracted | missed (stretch) |
+| sense_margin, mean - 3 sigma | 40 mV | 217 (tt), 166 (ss), 232 (ff), 186 (sf), 238 (fs) mV | all | sense, two extracted columns on the ladder | met |
+| hold_zero, mean + 3 sigma | 150 mV | 0.25 (tt), 25.5 (ss), 2.5 (ff), 5.2 (sf), 0.9 (fs) mV | all | hold, extracted | met |
+| hold_one | every sample | every sample | all | hold, extracted | met |
+| standby, 75% zeros, ladder included | 400 nA | 220 nA | tt | standby, extracted | met |
+| standby_hot (stretch) | 2 uA | STBFF | ff | standby, extracted | missed (stretch) |
+| energy per access, two reads per write | 3 pJ | 4.53 pJ (sequencer 2.35 pJ) | tt | energy, extracted | missed |
+| ladder_current | 100 nA | 33.8 to 91.5 nA (91.5 at ff) | all | ladder | met |
+| idle_buffer_stability, phase margin | 60 deg | 77 to 82 deg | all | idlebuf | met |
+| idle_buffer_startup | 5 mV | 0.9 to 1.9 mV | all | idlebuf | met |
+| sequencer_bench, failures | 0 | 0 | - | sequencer | met |
+| sequencer_reset, unknown outputs | 0 | 0 | - | sequencer (Icarus) | met |
+| sequencer_violations | 0 | 0 | - | seqflow | met |
+| sequencer_slack_slow | 0 ns | -0.48 ns | slow library | seqflow | missed |
+| sequencer_slack_fast | 0 ns | +0.18 ns | fast library | seqflow | met |
 | model_agreement | 10% | no model yet | - | - | open |
-| write_one (project), STB when the cut ends, mean + 3 sigma | 0.5 of VDD | 0.006 | ss | write, CI | met |
-| write_zero (project), ST of a written zero when the cut ends | 0.5 of VDD | 0.13 | ss | write, CI | met |
-| write_errors (project) | 0 | 0 | all | write, CI | met |
-| sa_decision (project), 40 mV past the offset | 1000 ps | 270 (ff) to 519 (ss) ps | all | sa, CI | met |
-| sa_kickback (project) | 15 mV | 6.8 (ss) to 21.1 (ff) mV | all | sa, CI | missed at ff |
-| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 1.75 (tt), -0.17 (ss), 1.88 (ff), 0.52 (sf), 2.91 (fs) | all | hold, CI | missed at ss |
-| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 1.38 (tt), -0.53 (ss), 1.51 (ff), 0.16 (sf), 2.55 (fs) | all | hold, CI | missed at ss and sf |
-| hold_burst (project), highest stored zero of 15 rows after 200 writes and reads of ones to another row | 150 mV | 19.7 (sf), 0.9 (fs), 0.4 (ff) mV | sf, fs, ff | hold_burst, nominal devices, CI | met |
-| hold_burst_peak (project), the same at any time in the burst | 150 mV | 30.7 (sf), 68.4 (fs), 92.2 (ff) mV | sf, fs, ff | hold_burst, CI | met |
-| hold_burst_read (project), read-back after the burst | 0 bits | 0 | sf, fs, ff | hold_burst, CI | met |
-| hold_burst_longest (project), hold_burst at codes 0, 0, 7, 3 | 150 mV | 8.8 mV | sf | hold_burst, CI | met |
-| idle_sag (project) | 10 mV | 11.3 (tt), 12.5 (ss), 10.2 (ff), 11.1 (sf), 11.2 (fs) mV | all | macro, CI | missed |
+| column_read (column configuration), rows 0 and 15 | 0 reads | 0 at every corner | all | column, extracted | met |
+| write_one (project), STB when the cut ends, mean + 3 sigma | 0.5 of VDD | 0.77 | ss | write, extracted | missed |
+| write_zero (project), ST when the cut ends, mean + 3 sigma | 0.5 of VDD | 0.12 | ss | write, extracted | met |
+| write_errors (project) | 0 | 0 | all | write, extracted | met |
+| sa_decision (project), 40 mV past the offset | 1000 ps | 522 (tt), 886 (ss), 391 (ff), 628 (sf), 457 (fs) ps | all | sa, extracted amplifier | met |
+| sa_kickback (project) | 15 mV | 5.1 (tt), 5.9 (ss), 10.8 (ff), 4.5 (sf), 6.8 (fs) mV | all | sa, extracted amplifier on a 37.5 fF bitline | met |
+| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 1.83 (tt), -0.08 (ss), 1.95 (ff), 0.58 (sf), 2.97 (fs) | all | hold, extracted | missed at ss |
+| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 1.46 (tt), -0.44 (ss), 1.58 (ff), 0.22 (sf), 2.61 (fs) | all | hold, extracted | missed at ss and sf |
+| standby_vidle_error (project), mean + 3 sigma | 9 mV | 1.3 (tt), 0.9 (ss), 8.3 (ff), 5.3 (sf), 1.1 (fs) mV | all | hold, extracted | met |
+| hold_burst (project), highest stored zero of 15 rows after 200 writes and reads of ones | 150 mV | 2.4 (sf), -1.7 (fs), -0.5 (ff) mV | sf, fs, ff | hold_burst, nominal devices, extracted | met |
+| hold_burst_peak (project), the same at any time in the burst | 150 mV | 121.7 (sf), 149.8 (fs), 152.0 (ff) mV | sf, fs, ff | hold_burst, extracted | missed at ff |
+| hold_burst_read (project), read-back after the burst | 0 bits | 0 | sf, fs, ff | hold_burst, extracted | met |
+| hold_burst_longest (project), hold_burst at codes 0, 0, 7, 3 | 150 mV | 2.5 mV | sf | hold_burst, extracted | met |
+| idle_sag (project) | 10 mV | 13.0 (tt), 12.4 (ss), 15.2 (ff), 14.9 (sf), 14.9 (fs) mV | all | macro, extracted | missed |
 
-The hold ratio rows count every current into a stored zero since this run, gate current
-included, and now miss where they passed before (at ss), because the fixed idle level is too
-low when cold. The hold_burst rows run nominal devices in CI. Their 30-sample runs are not made
-yet and are listed in signoff/pending. A write of ones lifts the stored zeros of its column for
-a moment (the peaks above), which is open and listed too. The sense amplifier is a two-tail
-latch with sampled inputs rather than the StrongARM that the specification names, and is
-listed as well.
+The drawn column changed several figures against the schematic. Its bitline carries 28 fF of
+wiring instead of the estimated 6 fF, so a one reaches less of its level by the sense instant
+and the read cycle at ss went from 6.74 to 7.12 ns. Its word-lines carry 28 fF of wire each
+instead of 8 fF, which raised the idle sag from about 9 to 12 to 15 mV even with the VIDLE
+decoupling doubled to 20 pF. The drawn cell couples ST to STB and carries more junction on ST,
+which took the write margin of a one at ss from 0.006 to 0.77 of VDD (every sample still
+writes), while the larger junctions on ST help a stored zero at ss (hold_zero 25 mV against
+124 mV on the schematic). The hold ratio rows still miss when cold, because the fixed idle
+level is too low there; an idle level on a diode foot of the ladder meets them at every corner
+and is kept as a study (doc/idle_level.md), because the schematic macro at fs stopped on a
+numerical error with it. The sense amplifier is a two-tail latch with sampled inputs rather
+than the StrongARM that the specification names, and is listed.
 
 The cell's load PMOS leaks 2.0 pA at tt, 27 C and 136 pA at sf, 1.08 V, 85 C as a single
 0.15/0.13 um device, and 0.65 pA and 48 pA as the two-device stack that the cell uses (leak

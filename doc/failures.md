@@ -149,6 +149,16 @@ amplifier's own offset (270 ps at ff to 519 ps at ss), the largest step on the f
 bitline and the rise of the sampled gates (181 to 396 mV), each at every corner. The step on a
 zero read is 21.1 mV at ff against 15 mV (sa bench, nominal, 2026-12-24).
 
+**Idle level on a diode foot, kept apart.** Two diode-connected NMOS (0.15/20 um) at the foot
+of the ladder, with the taps on a 500-rung string across them, raise the idle level when cold
+(238 mV at ss) and lower it when hot (168 mV at ff). On the drawn column it meets hold_ratio and
+hold_traffic at every corner (30 samples), standby is 278 nA at tt and the macro reads every bit
+at ss and ff. Two tap layouts failed on the way: taps on the diode itself (four 0.15/10 um)
+reached 275 mV at ss, where the idle buffer's phase margin fell to 60.07 deg, and taps on the
+string above the diodes gave only 186 mV at sf for 205 mV at tt. In CI the schematic macro at
+fs then stopped on a time step too small in the KEEP buffer at 91 ns, so the fixed fraction
+was put back and the foot waits on its branch (doc/idle_level.md).
+
 ## Macro at ss
 
 **Ones read as zeros at ss.** In the CI run of 2026-12-24 the checkerboard gave 0 wrong bits
