@@ -31,8 +31,10 @@ bench that uses it simulates its capacitance extraction; the rest of the macro (
 drivers, ladder, idle buffer, control buffers) is schematic. signoff labels a row "on the
 schematic" whenever any block of its bench is schematic, so the column's rows below say which
 view the column had. macro_schematic forces the column's schematic with its estimated wire
-loads. Every figure comes from the CI run on a clean clone of 2026-12-25 at 03:17 (commit dfcc154). Mismatch
-figures use 30 fixed-seed samples a corner.
+loads. The figures come from the CI run on a clean clone of 2026-12-25 at 00:55 (commit 1be17fe, the
+same circuits and benches as now), except standby and energy, whose stored pattern failed to
+load in that run and which come from `signoff sim` runs of 2026-12-25 on the same extracted
+column. Mismatch figures use 30 fixed-seed samples a corner.
 
 | Row | Limit | Figure | Corner | Bench, column view | Status |
 |---|---|---|---|---|---|
@@ -45,7 +47,7 @@ figures use 30 fixed-seed samples a corner.
 | hold_zero, mean + 3 sigma | 150 mV | 0.25 (tt), 25.5 (ss), 2.5 (ff), 5.2 (sf), 0.9 (fs) mV | all | hold, extracted | met |
 | hold_one | every sample | every sample | all | hold, extracted | met |
 | standby, 75% zeros, ladder included | 400 nA | 220 nA | tt | standby, extracted | met |
-| standby_hot (stretch) | 2 uA | STBFF | ff | standby, extracted | missed (stretch) |
+| standby_hot (stretch) | 2 uA | not run at ff since the column was drawn (18.1 uA on the schematic) | ff | standby, extracted | missed (stretch) |
 | energy per access, two reads per write | 3 pJ | 4.53 pJ (sequencer 2.35 pJ) | tt | energy, extracted | missed |
 | ladder_current | 100 nA | 33.8 to 91.5 nA (91.5 at ff) | all | ladder | met |
 | idle_buffer_stability, phase margin | 60 deg | 77 to 82 deg | all | idlebuf | met |
