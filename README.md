@@ -123,6 +123,11 @@ on 2026-12-24 beside one other run): 48,700 Newton iterations at about 21 ms eac
 in the evaluation of its 3,240 PSP devices. The settings tried against it, and why none cut
 more than a fifth, are in the design failure notes (Design failures, Benches and tools).
 
+With the drawn column, the CI run of 2026-12-25 at 03:17 (commit dfcc154) took 14.7 to 18.3
+minutes a macro run and 34.7 minutes for the 150 sense samples, which now read two drawn
+columns on the ladder block. Its total was not known when this was written; the estimate is
+about 265 CPU minutes, still over the 240 allowed (ci_cpu).
+
 ## Commands
 
     make sim     # the macro at typical: checkerboard and inverse, with its figures
