@@ -1,4 +1,4 @@
-* Rumzo read cycle: words 0 and 1 of a stored checkerboard read back to back by the kit-cell sequencer
+* Rumzo read cycle: words 0 and 15 of a stored checkerboard written inverted, read, written back and read on the kit-cell sequencer
 .include ip/rumzo.sp
 .include ip/column.sp
 .include "$ROOT/build/seq/sequencer_cells.sp"
@@ -50,24 +50,41 @@ ain [clk rst_n ready_b] [clk_d rst_d ready_d] to_logic
 adout [dout15_b dout14_b dout13_b dout12_b dout11_b dout10_b dout9_b dout8_b dout7_b dout6_b dout5_b dout4_b dout3_b dout2_b dout1_b dout0_b]
 + [dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] to_logic
 
-* Requester. It puts out the expected word and a strobe, and the deck counts the wrong bits
-* from the DOUT levels; its own count is printed beside that one.
+* Requester. It launches each access on the first rising edge at which it sees READY and
+* puts out the expected word and a strobe, and the deck counts the wrong bits from the DOUT
+* levels; its own count is printed beside that one. DIN and the expected word are
+* checkerboards, carried as their odd and even bits.
 .model requester d_cosim simulation="$ROOT/build/read/rumzo_read_cosim.so" delay=20p
 areq [clk_d rst_d ready_d
 + dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
-+ [req_d we_d addr3_d addr2_d addr1_d addr0_d
-+ expected15_d expected14_d expected13_d expected12_d expected11_d expected10_d expected9_d expected8_d expected7_d expected6_d expected5_d expected4_d expected3_d expected2_d expected1_d expected0_d
-+ strobe_d err5_d err4_d err3_d err2_d err1_d err0_d done_d] requester
-apins [req_d we_d addr3_d addr2_d addr1_d addr0_d] [req_a we_a addr3_a addr2_a addr1_a addr0_a] to_analog
-aexpected [expected15_d expected14_d expected13_d expected12_d expected11_d expected10_d expected9_d expected8_d expected7_d expected6_d expected5_d expected4_d expected3_d expected2_d expected1_d expected0_d]
-+ [expected15 expected14 expected13 expected12 expected11 expected10 expected9 expected8 expected7 expected6 expected5 expected4 expected3 expected2 expected1 expected0] to_analog
-acount [strobe_d err5_d err4_d err3_d err2_d err1_d err0_d done_d] [strobe err5 err4 err3 err2 err1 err0 done] to_analog
++ [req_d we_d addr3_d addr2_d addr1_d addr0_d din_odd_d din_even_d expected_odd_d expected_even_d
++ strobe_d err6_d err5_d err4_d err3_d err2_d err1_d err0_d done_d] requester
+apins [req_d we_d addr3_d addr2_d addr1_d addr0_d din_odd_d din_even_d]
++ [req_a we_a addr3_a addr2_a addr1_a addr0_a din_odd_a din_even_a] to_analog
+aexpected [expected_odd_d expected_even_d] [expected_odd expected_even] to_analog
+acount [strobe_d err6_d err5_d err4_d err3_d err2_d err1_d err0_d done_d] [strobe err6 err5 err4 err3 err2 err1 err0 done] to_analog
 xbreq req req_a vdd 0 sg13g2_buf_1
 xbwe we we_a vdd 0 sg13g2_buf_1
 xbaddr0 addr0 addr0_a vdd 0 sg13g2_buf_1
 xbaddr1 addr1 addr1_a vdd 0 sg13g2_buf_1
 xbaddr2 addr2 addr2_a vdd 0 sg13g2_buf_1
 xbaddr3 addr3 addr3_a vdd 0 sg13g2_buf_1
+xbdin0 din0 din_even_a vdd 0 sg13g2_buf_1
+xbdin1 din1 din_odd_a vdd 0 sg13g2_buf_1
+xbdin2 din2 din_even_a vdd 0 sg13g2_buf_1
+xbdin3 din3 din_odd_a vdd 0 sg13g2_buf_1
+xbdin4 din4 din_even_a vdd 0 sg13g2_buf_1
+xbdin5 din5 din_odd_a vdd 0 sg13g2_buf_1
+xbdin6 din6 din_even_a vdd 0 sg13g2_buf_1
+xbdin7 din7 din_odd_a vdd 0 sg13g2_buf_1
+xbdin8 din8 din_even_a vdd 0 sg13g2_buf_1
+xbdin9 din9 din_odd_a vdd 0 sg13g2_buf_1
+xbdin10 din10 din_even_a vdd 0 sg13g2_buf_1
+xbdin11 din11 din_odd_a vdd 0 sg13g2_buf_1
+xbdin12 din12 din_even_a vdd 0 sg13g2_buf_1
+xbdin13 din13 din_odd_a vdd 0 sg13g2_buf_1
+xbdin14 din14 din_even_a vdd 0 sg13g2_buf_1
+xbdin15 din15 din_odd_a vdd 0 sg13g2_buf_1
 
 * sequencer on kit cells, its outputs straight into the macro
 xseq clk rst_n req we t_dis0 t_dis1 t_cut0 t_cut1 t_wl0 t_wl1 t_wl2 t_sns0 t_sns1
@@ -92,11 +109,11 @@ xbdout13 dout13_b dout13 vdd 0 sg13g2_buf_1
 xbdout14 dout14_b dout14 vdd 0 sg13g2_buf_1
 xbdout15 dout15_b dout15 vdd 0 sg13g2_buf_1
 
-* DIN held low and trim at the default code 10
+* trim at the default code 10
 xbtrim0 trim0 low_s vdd 0 sg13g2_buf_1
 xbtrim1 trim1 high_s vdd 0 sg13g2_buf_1
 
-xmacro addr0 addr1 addr2 addr3 low low low low low low low low low low low low low low low low
+xmacro addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + acc wl_en rl_en bl_float wr_en sa_en keep trim0 trim1 vidle vref vdd 0 rumzo
 
@@ -106,32 +123,25 @@ xmacro addr0 addr1 addr2 addr3 low low low low low low low low low low low low l
 set num_threads=1
 save v(vdd) v(clk) v(req) v(ready) v(wl_en) v(sa_en) v(xmacro.sa_en_i) v(strobe) v(done)
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-save v(expected0) v(expected1) v(expected2) v(expected3) v(expected4) v(expected5) v(expected6) v(expected7) v(expected8) v(expected9) v(expected10) v(expected11) v(expected12) v(expected13) v(expected14) v(expected15)
-save v(err0) v(err1) v(err2) v(err3) v(err4) v(err5)
+save v(expected_odd) v(expected_even)
+save v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6)
 stop when v(done) > 0.6
-* integration as in the macro deck
+* Integration as in the macro deck. The eight accesses end near 80 ns at tt. A sequencer that
+* holds its phases far too long is still waiting at 140 ns, and the strobes it left out count
+* as sixteen wrong bits each.
 option method=trap vntol=1e-4 abstol=1e-10
-tran 50p 60n 0 200p
+tran 50p 140n 0 200p
 
 let last = length(time) - 1
 let half = 0.5*v(vdd)[last]
-let strobes_expected = 2
-let exp0 = v(expected0)
-let exp1 = v(expected1)
-let exp2 = v(expected2)
-let exp3 = v(expected3)
-let exp4 = v(expected4)
-let exp5 = v(expected5)
-let exp6 = v(expected6)
-let exp7 = v(expected7)
-let exp8 = v(expected8)
-let exp9 = v(expected9)
-let exp10 = v(expected10)
-let exp11 = v(expected11)
-let exp12 = v(expected12)
-let exp13 = v(expected13)
-let exp14 = v(expected14)
-let exp15 = v(expected15)
+let strobes_expected = 4
+foreach bit 0 2 4 6 8 10 12 14
+  let exp$bit = v(expected_even)
+end
+foreach bit 1 3 5 7 9 11 13 15
+  let exp$bit = v(expected_odd)
+end
+let bit_errors = -1
 source $ROOT/benches/bit_count.ctl
 
 let requester_errors = 0
@@ -141,21 +151,26 @@ let requester_errors = requester_errors + 4*(v(err2)[last] gt half)
 let requester_errors = requester_errors + 8*(v(err3)[last] gt half)
 let requester_errors = requester_errors + 16*(v(err4)[last] gt half)
 let requester_errors = requester_errors + 32*(v(err5)[last] gt half)
+let requester_errors = requester_errors + 64*(v(err6)[last] gt half)
 let finished = v(done)[last] gt half
 print requester_errors finished
 
-* The read of word 1 is taken on the first rising CLK edge after the second REQ rise
+* The timed read is the fourth access, of word 15 after word 0, taken on the first rising CLK
+* edge after the fourth REQ rise. Its DOUT edges are those before the next request.
 let points = length(time)
 let req_high = v(req) gt half
 let requests = floor(mean(req_high[1,points-1] and not(req_high[0,points-2]))*(points-1) + 0.5)
 let edge = 0
-if requests ge 2
-  meas tran req_rise when v(req)=$&half rise=2
+let window_end = time[last]
+if requests ge 4
+  meas tran req_rise when v(req)=$&half rise=4
   meas tran edge when v(clk)=$&half rise=1 td=$&req_rise
 end
+if requests ge 5
+  meas tran window_end when v(req)=$&half rise=5
+end
 
-* SA_EN and the WL phase of the second read, counted after its clock edge because the
-* sequencer's outputs can pulse while its supply ramps up
+* SA_EN and the WL phase of the timed read, counted after its clock edge
 let after = time gt edge
 let sa_en_high = v(sa_en) gt half
 let firings = floor(mean(after[1,points-1] and sa_en_high[1,points-1] and not(sa_en_high[0,points-2]))*(points-1) + 0.5)
@@ -178,127 +193,29 @@ if word_lines ge 1
 end
 print word_line_ns
 
-* A bit left still keeps its zero, so the earliest crossing shows it
-let dout_high = v(dout0) gt half
-let t0 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t0 when v(dout0)=$&half cross=last
+* Last DOUT edge of each bit in the timed read. A bit without one keeps the earliest time at
+* zero, so the read cycle is withheld.
+let window = (time gt edge) and (time lt window_end)
+let latched = 0
+let earliest = window_end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let dout_high = v(dout$bit) gt half
+  let changes = floor(mean(window[1,points-1] and (dout_high[1,points-1] ne dout_high[0,points-2]))*(points-1) + 0.5)
+  let settle = 0
+  if changes ge 1
+    meas tran settle when v(dout$bit)=$&half cross=$&changes td=$&edge
+  end
+  let latched = max(latched, settle)
+  let earliest = min(earliest, settle)
 end
-let dout_high = v(dout1) gt half
-let t1 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t1 when v(dout1)=$&half cross=last
-end
-let dout_high = v(dout2) gt half
-let t2 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t2 when v(dout2)=$&half cross=last
-end
-let dout_high = v(dout3) gt half
-let t3 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t3 when v(dout3)=$&half cross=last
-end
-let dout_high = v(dout4) gt half
-let t4 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t4 when v(dout4)=$&half cross=last
-end
-let dout_high = v(dout5) gt half
-let t5 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t5 when v(dout5)=$&half cross=last
-end
-let dout_high = v(dout6) gt half
-let t6 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t6 when v(dout6)=$&half cross=last
-end
-let dout_high = v(dout7) gt half
-let t7 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t7 when v(dout7)=$&half cross=last
-end
-let dout_high = v(dout8) gt half
-let t8 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t8 when v(dout8)=$&half cross=last
-end
-let dout_high = v(dout9) gt half
-let t9 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t9 when v(dout9)=$&half cross=last
-end
-let dout_high = v(dout10) gt half
-let t10 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t10 when v(dout10)=$&half cross=last
-end
-let dout_high = v(dout11) gt half
-let t11 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t11 when v(dout11)=$&half cross=last
-end
-let dout_high = v(dout12) gt half
-let t12 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t12 when v(dout12)=$&half cross=last
-end
-let dout_high = v(dout13) gt half
-let t13 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t13 when v(dout13)=$&half cross=last
-end
-let dout_high = v(dout14) gt half
-let t14 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t14 when v(dout14)=$&half cross=last
-end
-let dout_high = v(dout15) gt half
-let t15 = 0
-if mean(dout_high[1,points-1] ne dout_high[0,points-2]) gt 0
-  meas tran t15 when v(dout15)=$&half cross=last
-end
-let latched = t0
-let earliest = t0
-let latched = max(latched, t1)
-let earliest = min(earliest, t1)
-let latched = max(latched, t2)
-let earliest = min(earliest, t2)
-let latched = max(latched, t3)
-let earliest = min(earliest, t3)
-let latched = max(latched, t4)
-let earliest = min(earliest, t4)
-let latched = max(latched, t5)
-let earliest = min(earliest, t5)
-let latched = max(latched, t6)
-let earliest = min(earliest, t6)
-let latched = max(latched, t7)
-let earliest = min(earliest, t7)
-let latched = max(latched, t8)
-let earliest = min(earliest, t8)
-let latched = max(latched, t9)
-let earliest = min(earliest, t9)
-let latched = max(latched, t10)
-let earliest = min(earliest, t10)
-let latched = max(latched, t11)
-let earliest = min(earliest, t11)
-let latched = max(latched, t12)
-let earliest = min(earliest, t12)
-let latched = max(latched, t13)
-let earliest = min(earliest, t13)
-let latched = max(latched, t14)
-let earliest = min(earliest, t14)
-let latched = max(latched, t15)
-let earliest = min(earliest, t15)
 let cycle_ns = 1e9*(latched - edge)
 
-if (requests ge 2) and (firings ge 1)
+if (requests ge 4) and (firings ge 1)
   print sa_en_ns fire_ns
 end
 
 * a read with wrong bits leaves DOUT still, and its last crossing then says nothing of the cycle
-let valid = (bit_errors eq 0) and (requests ge 2) and (earliest gt edge)
+let valid = (bit_errors eq 0) and (requests ge 4) and (earliest gt edge)
 if valid
   print cycle_ns
 else

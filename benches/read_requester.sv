@@ -12,20 +12,22 @@ module rumzo_read_requester #(
   output logic [15:0] din,
   output logic [15:0] expected,
   output logic        strobe,
-  output logic [5:0]  errors,
+  output logic [6:0]  errors,
   output logic        sequencer_rst_n,
   output logic        done
 );
 
   typedef enum logic [2:0] {Start, Issued, Busy, Resetting, Recover, Finished} state_t;
 
-  // The read script reads words 0 and 1, so every DOUT bit toggles on the second read. The
-  // reset script writes ones to word 12 as a reference, then reads word 5 and writes ones to
-  // word 10, and cuts each of these two with RST_N.
-  localparam int Accesses = (Script == 0) ? 2 : 3;
+  // The read script writes the inverse of the stored checkerboard to words 0 and 15, so every
+  // written cell flips, and reads both back, then writes and reads back the checkerboard
+  // again. DOUT toggles in every bit on the second and fourth reads, and the deck times the
+  // second. The reset script writes ones to word 12 as a reference, then reads word 5 and
+  // writes ones to word 10, and cuts each of these two with RST_N.
+  localparam int Accesses = (Script == 0) ? 8 : 3;
   localparam int Tail = (Script == 0) ? 1 : 6;
 
-  // The array starts from a stored checkerboard, so no access writes it first
+  // The array starts from a stored checkerboard
   function automatic logic [15:0] stored(input logic [3:0] row);
     logic [15:0] word;
     for (int b = 0; b < 16; b++) word[b] = row[0] ^ b[0];
@@ -36,17 +38,28 @@ module rumzo_read_requester #(
   // which READY was first seen low. At the default codes 2 lands in the second of the three
   // WL cycles.
   function automatic logic [23:0] access(input int s);
-    if (Script == 0) return {1'b0, 4'(s), 16'h0000, 3'd0};
+    if (Script == 0) begin
+      case (s)
+        0: return {1'b1, 4'd0, 16'h5555, 3'd0};
+        1: return {1'b1, 4'd15, 16'haaaa, 3'd0};
+        2: return {1'b0, 4'd0, 16'h0000, 3'd0};
+        3: return {1'b0, 4'd15, 16'h0000, 3'd0};
+        4: return {1'b1, 4'd0, 16'haaaa, 3'd0};
+        5: return {1'b1, 4'd15, 16'h5555, 3'd0};
+        6: return {1'b0, 4'd0, 16'h0000, 3'd0};
+        default: return {1'b0, 4'd15, 16'h0000, 3'd0};
+      endcase
+    end
     if (s == 0) return {1'b1, 4'd12, 16'hffff, 3'd0};
     if (s == 1) return {1'b0, 4'd5, 16'h0000, 3'd2};
     return {1'b1, 4'd10, 16'hffff, 3'd2};
   endfunction
 
   // Icarus miscounts $countones of an expression, so the count is a loop
-  function automatic logic [5:0] count_wrong(input logic [15:0] read, input logic [15:0] want);
-    logic [5:0] total;
+  function automatic logic [6:0] count_wrong(input logic [15:0] read, input logic [15:0] want);
+    logic [6:0] total;
     total = '0;
-    for (int b = 0; b < 16; b++) total = total + 6'(read[b] != want[b]);
+    for (int b = 0; b < 16; b++) total = total + 7'(read[b] != want[b]);
     return total;
   endfunction
 
@@ -55,7 +68,7 @@ module rumzo_read_requester #(
   logic [3:0]  cycles;
   logic [2:0]  reset_after;
   logic [15:0] memory [16];
-  logic        ready_seen;
+  logic        ready_seen, ready_now;
 
   // The kit-cell sequencer moves READY 0.6 to 1 ns after the rising edge, across the
   // falling edge, so READY is taken on the rising edge where it has settled.
@@ -64,12 +77,15 @@ module rumzo_read_requester #(
     else ready_seen <= ready;
   end
 
-  // The read script launches its requests on the rising edge, as a requester's flops on CLK
-  // would, so REQ settles nearly a cycle before the edge that samples it. The reset script
-  // works on the falling edge, which places RST_N in the middle of a WL cycle.
+  // The read script runs on the rising edge and launches each request on the first edge at
+  // which it sees READY high, as a controller's flops on CLK would, so the sequencer samples
+  // it in READY's second cycle. REQ is held until READY is seen low. The reset script works
+  // on the falling edge from the READY taken on the rising edge before, which places RST_N
+  // in the middle of a WL cycle.
   logic launch_clk;
 
   assign launch_clk = (Script == 0) ? clk : !clk;
+  assign ready_now = (Script == 0) ? ready : ready_seen;
 
   always_ff @(posedge launch_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -92,13 +108,13 @@ module rumzo_read_requester #(
       sequencer_rst_n <= 1'b1;
 
       case (state)
-        Start: if (ready_seen && sequencer_rst_n) begin
+        Start: if (ready_now && sequencer_rst_n) begin
           {we, addr, din, reset_after} <= access(step);
           req   <= 1'b1;
           state <= Issued;
         end
 
-        Issued: if (!ready_seen) begin
+        Issued: if (!ready_now) begin
           req    <= 1'b0;
           cycles <= '0;
           state  <= Busy;
@@ -113,7 +129,7 @@ module rumzo_read_requester #(
             sequencer_rst_n <= 1'b0;
             cycles          <= '0;
             state           <= Resetting;
-          end else if (ready_seen && cycles != 4'd0) begin
+          end else if (ready_now && cycles != 4'd0) begin
             if (we) begin
               memory[addr] <= din;
             end else begin
@@ -123,6 +139,11 @@ module rumzo_read_requester #(
             if (step == Accesses - 1) begin
               cycles <= '0;
               state  <= Finished;
+            end else if (Script == 0) begin
+              {we, addr, din, reset_after} <= access(step + 1);
+              req   <= 1'b1;
+              step  <= step + 1;
+              state <= Issued;
             end else begin
               step  <= step + 1;
               state <= Start;
@@ -142,7 +163,7 @@ module rumzo_read_requester #(
         end
 
         // The cut access leaves its own word unknown, so the model keeps no value for it
-        Recover: if (ready_seen) begin
+        Recover: if (ready_now) begin
           if (step == Accesses - 1) begin
             cycles <= '0;
             state  <= Finished;
@@ -165,22 +186,25 @@ module rumzo_read_requester #(
 endmodule
 
 // d_cosim top of the read bench, the requester alone. The first node of each bracket in the
-// deck is the top bit.
+// deck is the top bit. Every word of the read script is a checkerboard, so DIN and the
+// expected word each go out as their odd and even bits, which keeps the output vector under
+// the 32 bits that vlnggen's shim can shift.
 //
-// | Bits  | Input  | Output                                               |
-// |-------|--------|------------------------------------------------------|
-// | 18    | clk    |                                                      |
-// | 17    | rst_n  |                                                      |
-// | 16    | ready  |                                                      |
-// | 15:0  | dout   |                                                      |
-// | 29:24 |        | req (29), we (28), addr (27:24)                      |
-// | 23:0  |        | expected (23:8), strobe (7), errors (6:1), done (0)  |
+// | Bits  | Input  | Output                                                  |
+// |-------|--------|---------------------------------------------------------|
+// | 18    | clk    |                                                         |
+// | 17    | rst_n  |                                                         |
+// | 16    | ready  |                                                         |
+// | 15:0  | dout   |                                                         |
+// | 18:13 |        | req (18), we (17), addr (16:13)                         |
+// | 12:9  |        | din odd and even (12:11), expected odd and even (10:9)  |
+// | 8:0   |        | strobe (8), errors (7:1), done (0)                      |
 module rumzo_read_cosim (
   input  logic [18:0] inputs,
-  output logic [29:0] outputs
+  output logic [18:0] outputs
 );
 
-  logic [15:0] din;
+  logic [15:0] din, expected;
   logic        sequencer_rst_n;
 
   rumzo_read_requester #(.Script(0)) requester (
@@ -188,16 +212,19 @@ module rumzo_read_cosim (
     .rst_n(inputs[17]),
     .ready(inputs[16]),
     .dout(inputs[15:0]),
-    .req(outputs[29]),
-    .we(outputs[28]),
-    .addr(outputs[27:24]),
+    .req(outputs[18]),
+    .we(outputs[17]),
+    .addr(outputs[16:13]),
     .din(din),
-    .expected(outputs[23:8]),
-    .strobe(outputs[7]),
-    .errors(outputs[6:1]),
+    .expected(expected),
+    .strobe(outputs[8]),
+    .errors(outputs[7:1]),
     .sequencer_rst_n(sequencer_rst_n),
     .done(outputs[0])
   );
+
+  assign outputs[12:11] = din[1:0];
+  assign outputs[10:9] = expected[1:0];
 
 endmodule
 
@@ -217,7 +244,7 @@ module rumzo_reset_cosim (
 
   logic [15:0] expected;
   logic        strobe;
-  logic [5:0]  errors;
+  logic [6:0]  errors;
 
   rumzo_read_requester #(.Script(1)) requester (
     .clk(inputs[2]),

@@ -73,6 +73,7 @@ proc cell_group {type pins} {
 }
 
 set lines {}
+set internal [dict create]
 set count 0
 foreach {all type instance body} [regexp -all -inline {(sg13g2_\w+)\s+(\S+)\s*\(([^;]*)\);} $netlist] {
   if {![dict exists $kit_ports $type]} {
@@ -92,6 +93,11 @@ foreach {all type instance body} [regexp -all -inline {(sg13g2_\w+)\s+(\S+)\s*\(
     lappend nodes [dict get $pins $port]
   }
   lappend lines "x[spice_net $instance] [join $nodes] $type"
+  foreach node $nodes {
+    if {$node ni $order && ![string match vdd_* $node]} {
+      dict set internal $node 1
+    }
+  }
   incr count
 }
 
@@ -105,6 +111,11 @@ foreach group {clock flops outputs logic} {
   puts $handle "r$group ${group}_meter vdd_$group 0.01"
 }
 foreach line $lines { puts $handle $line }
+
+# Estimated wire of each internal net, 1.5 fF to VSS
+foreach net [lsort [dict keys $internal]] {
+  puts $handle "cwire_$net $net VSS 1.5f"
+}
 puts $handle ".ends rumzo_sequencer_cells"
 close $handle
 puts "sequencer_cells.sp: $count cells"

@@ -130,12 +130,93 @@ module burst_test;
   end
 endmodule
 
+module read_test #(parameter int StuckWord = -1);
+  logic clk = 0, rst_n = 0;
+  logic [18:0] outputs;
+  logic [15:0] dout, din, expected;
+  logic req, we, ready, ready_late, acc, wl_en, rl_en, bl_float, wr_en, sa_en, keep;
+  logic [3:0] addr;
+
+  always #500 clk = ~clk;
+  initial #2700 rst_n = 1;
+
+  // Requester outputs reach the sequencer 200 ps after the edge, and READY returns 700 ps
+  // after it, as on kit cells at ss
+  assign #200 req = outputs[18];
+  assign #200 we = outputs[17];
+  assign #200 addr = outputs[16:13];
+  for (genvar b = 0; b < 16; b++) assign #200 din[b] = outputs[11 + b % 2];
+  assign #700 ready_late = ready;
+
+  rumzo_sequencer sequencer (
+    .clk, .rst_n, .req, .we, .t_dis(2'd0), .t_cut(2'd0), .t_wl(3'd2), .t_sns(2'd0),
+    .ready, .acc, .wl_en, .rl_en, .bl_float, .wr_en, .sa_en, .keep);
+
+  rumzo_read_cosim dut (.inputs({clk, rst_n, ready_late, dout}), .outputs(outputs));
+
+  memory_model #(.StuckWord(StuckWord), .StuckBit(5)) memory (
+    .wr_en, .sa_en, .addr, .din, .dout);
+
+  for (genvar b = 0; b < 16; b++) assign expected[b] = outputs[9 + b % 2];
+
+  strobe_checker monitor (.strobe(outputs[8]), .dout(dout), .expected(expected));
+
+  // READY cycles before each request is taken, from the sequencer's own READY
+  int high_edges = 0, second_cycle = 0, other_cycle = 0;
+
+  always @(posedge clk) begin
+    if (ready) begin
+      high_edges++;
+    end else if (high_edges > 0) begin
+      if (high_edges == 2) second_cycle++;
+      else other_cycle++;
+      high_edges = 0;
+    end
+  end
+
+  logic finished = 0;
+  int model_errors;
+  initial begin
+    wait (outputs[0]);
+    model_errors = outputs[7:1];
+    finished = 1;
+  end
+endmodule
+
+module reset_test;
+  logic clk = 0, rst_n = 0;
+  logic [23:0] outputs;
+  logic ready, acc, wl_en, rl_en, bl_float, wr_en, sa_en, keep;
+
+  always #500 clk = ~clk;
+  initial #2700 rst_n = 1;
+
+  rumzo_sequencer sequencer (
+    .clk, .rst_n(outputs[23]), .req(outputs[22]), .we(outputs[21]), .t_dis(2'd0), .t_cut(2'd0),
+    .t_wl(3'd2), .t_sns(2'd0), .ready, .acc, .wl_en, .rl_en, .bl_float, .wr_en, .sa_en, .keep);
+
+  rumzo_reset_cosim dut (.inputs({clk, rst_n, ready}), .outputs(outputs));
+
+  int cuts = 0, requests = 0;
+  always @(negedge outputs[23]) if (rst_n && wl_en) cuts++;
+  always @(posedge outputs[22]) requests++;
+
+  logic finished = 0;
+  initial begin
+    wait (outputs[0]);
+    finished = 1;
+  end
+endmodule
+
 module requester_test;
   macro_test macro_good ();
   macro_test #(.StuckWord(3)) macro_stuck ();
   march_test march_good ();
   march_test #(.StuckWord(3)) march_stuck ();
   burst_test burst ();
+  read_test read_good ();
+  read_test #(.StuckWord(0)) read_stuck ();
+  reset_test reset ();
 
   int passed = 0, failed = 0;
 
@@ -150,7 +231,8 @@ module requester_test;
   initial begin
     fork
       wait (macro_good.finished && macro_stuck.finished && march_good.finished
-            && march_stuck.finished && burst.finished);
+            && march_stuck.finished && burst.finished && read_good.finished
+            && read_stuck.finished && reset.finished);
       #5000000;
     join_any
 
@@ -174,6 +256,22 @@ module requester_test;
     check("hold_burst: 2 strobes", burst.monitor.strobes == 2);
     check("hold_burst: no wrong bit", burst.monitor.wrong == 0 && burst.model_errors == 0);
     check("hold_burst: levels steady at each strobe", burst.monitor.late == 0);
+
+    check("read finishes", read_good.finished);
+    check("read: 4 strobes", read_good.monitor.strobes == 4);
+    check("read: no wrong bit", read_good.monitor.wrong == 0 && read_good.model_errors == 0);
+    check("read: levels steady at each strobe", read_good.monitor.late == 0);
+    check("read: every request taken in READY's second cycle",
+          read_good.second_cycle == 8 && read_good.other_cycle == 0);
+    check("read: the inverse written last", read_good.memory.words[0] == 16'haaaa
+          && read_good.memory.words[15] == 16'h5555);
+    // 0xAAAA, the second write to word 0, is the only one with a one in bit 5
+    check("read: the stuck cell reads wrong once", read_stuck.monitor.wrong == 1);
+    check("read: the requester counts it too", read_stuck.model_errors == 1);
+
+    check("reset finishes", reset.finished);
+    check("reset: three requests", reset.requests == 3);
+    check("reset: RST_N cut twice while WL_EN is high", reset.cuts == 2);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
