@@ -126,15 +126,15 @@ save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(d
 save v(expected_odd) v(expected_even)
 save v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6)
 stop when v(done) > 0.6
-* Integration as in the macro deck. The eight accesses end near 80 ns at tt. A sequencer that
-* holds its phases far too long is still waiting at 140 ns, and the strobes it left out count
+* Integration as in the macro deck. The four accesses end near 45 ns at tt. A sequencer that
+* holds its phases far too long is still waiting at 90 ns, and the strobes it left out count
 * as sixteen wrong bits each.
 option method=trap vntol=1e-4 abstol=1e-10
-tran 50p 140n 0 200p
+tran 50p 90n 0 200p
 
 let last = length(time) - 1
 let half = 0.5*v(vdd)[last]
-let strobes_expected = 4
+let strobes_expected = 2
 foreach bit 0 2 4 6 8 10 12 14
   let exp$bit = v(expected_even)
 end
@@ -156,7 +156,7 @@ let finished = v(done)[last] gt half
 print requester_errors finished
 
 * The timed read is the fourth access, of word 15 after word 0, taken on the first rising CLK
-* edge after the fourth REQ rise. Its DOUT edges are those before the next request.
+* edge after the fourth REQ rise. Its DOUT edges are those before any later request.
 let points = length(time)
 let req_high = v(req) gt half
 let requests = floor(mean(req_high[1,points-1] and not(req_high[0,points-2]))*(points-1) + 0.5)

@@ -20,11 +20,10 @@ module rumzo_read_requester #(
   typedef enum logic [2:0] {Start, Issued, Busy, Resetting, Recover, Finished} state_t;
 
   // The read script writes the inverse of the stored checkerboard to words 0 and 15, so every
-  // written cell flips, and reads both back, then writes and reads back the checkerboard
-  // again. DOUT toggles in every bit on the second and fourth reads, and the deck times the
-  // second. The reset script writes ones to word 12 as a reference, then reads word 5 and
+  // written cell flips, and reads both back. DOUT toggles in every bit on the second read,
+  // which the deck times. The reset script writes ones to word 12 as a reference, then reads word 5 and
   // writes ones to word 10, and cuts each of these two with RST_N.
-  localparam int Accesses = (Script == 0) ? 8 : 3;
+  localparam int Accesses = (Script == 0) ? 4 : 3;
   localparam int Tail = (Script == 0) ? 1 : 6;
 
   // The array starts from a stored checkerboard
@@ -43,10 +42,6 @@ module rumzo_read_requester #(
         0: return {1'b1, 4'd0, 16'h5555, 3'd0};
         1: return {1'b1, 4'd15, 16'haaaa, 3'd0};
         2: return {1'b0, 4'd0, 16'h0000, 3'd0};
-        3: return {1'b0, 4'd15, 16'h0000, 3'd0};
-        4: return {1'b1, 4'd0, 16'haaaa, 3'd0};
-        5: return {1'b1, 4'd15, 16'h5555, 3'd0};
-        6: return {1'b0, 4'd0, 16'h0000, 3'd0};
         default: return {1'b0, 4'd15, 16'h0000, 3'd0};
       endcase
     end

@@ -218,5 +218,17 @@ if sa_rise_a gt 0
 else
   echo "clock_to_sa_en_ns not measured: the sequencer fired no SA_EN"
 end
+
+* READY after the edge that ends read A, which a requester must take on
+* the next edge
+if up_ready ge 2
+  meas tran ready_rise_a when v(ready)=$&half rise=2 td=3n
+  let ready_window = ready_rise_a - 1e-9
+  meas tran ready_edge when v(clk)=$&half rise=1 td=$&ready_window
+  let ready_after_edge = (ready_rise_a - ready_edge)*1e9
+  echo ready_after_edge_ns = $&ready_after_edge
+else
+  echo "ready_after_edge_ns not measured: READY rose once or never"
+end
 .endc
 .end

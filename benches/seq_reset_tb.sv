@@ -53,12 +53,31 @@ module seq_reset_tb;
     trials++;
   endtask
 
-  task automatic deposit(input logic [28:0] state);
-    {dut.idle, dut.due} = state[28:27];
-    {dut.ready, dut.discharge, dut.cut, dut.word, dut.last, dut.done, dut.rest, dut.wl_en, dut.sa_en} = state[26:18];
-    {dut.acc, dut.rl_en, dut.bl_float, dut.wr_en, dut.keep} = state[17:13];
-    {dut.ring, dut.next_load, dut.running, dut.next_single} = state[12:3];
-    {dut.released, dut.timer_latch, dut.phase_latch} = state[2:0];
+  task automatic deposit(input logic [26:0] state);
+    {dut.released_flop.q, dut.keep_flop.q, dut.ready_flop.q, dut.idle_flop.q} = state[26:23];
+    {dut.step_flop.q, dut.ring_flop[3].q, dut.ring_flop[2].q, dut.ring_flop[1].q} = state[22:19];
+    {dut.ring_flop[0].q, dut.timer_latch, dut.phase_latch} = state[18:16];
+    {dut.discharge_flop.q, dut.cut_flop.q, dut.last_flop.q, dut.more_flop.q} = state[15:12];
+    {dut.wl_en_flop.q, dut.rl_en_flop.q, dut.done, dut.sa_en, dut.acc, dut.bl_float} = state[11:6];
+    {dut.wr_en, dut.next_load, dut.next_single} = state[5:0];
+  endtask
+
+  // Reset held with the clock running and no request: neither clock gate
+  // may pass an edge
+  int gated_edges = 0;
+  bit count_gated = 1'b0;
+
+  always @(posedge dut.timer_clk) if (count_gated) gated_edges++;
+  always @(posedge dut.phase_clk) if (count_gated) gated_edges++;
+
+  task automatic running_reset_and_check();
+    req = 1'b0;
+    #0.3 rst_n = 1'b0;
+    @(posedge clk);
+    #0.1 count_gated = 1'b1;
+    repeat (20) @(posedge clk);
+    #0.3 count_gated = 1'b0;
+    release_and_check();
   endtask
 
   // RST_N falls with the clock stopped: every output must clear without it
@@ -107,7 +126,16 @@ module seq_reset_tb;
       stopped_reset_and_check();
     end
 
+    // Random states, then reset held with the clock running
+    for (int i = 0; i < 16; i++) begin
+      @(posedge clk);
+      #0.2;
+      deposit($urandom);
+      running_reset_and_check();
+    end
+
     $display("reset_trials = %0d", trials);
+    $display("reset_gated_edges = %0d", gated_edges);
     $display("reset_unknowns = %0d", unknowns);
     $display("reset_stuck = %0d", stuck);
     $finish;

@@ -6,7 +6,10 @@ locked limits, and a second reading of the plan added five cases (S1 to S5). R11
 from the review of the first cut, whose other findings are taken up with the corners. R17 to
 R22 come from the review of the drawn column (R18 and R21 are taken up with the idle level), and
 Q1 to Q6 from a review of the sequencer's change to flop outputs, made on its first structure by
-reading it and running its failing cases on the kit-cell netlist and in Icarus. Each finding
+reading it and running its failing cases on the kit-cell netlist and in Icarus. Q7 is the
+sequencer's miscount once its nets carried wire, and Q8 to Q10 come from a review of its
+restructure, made by running failing cases in Verilator, Icarus and OpenSTA, on the routed
+netlist and once on transistors. Each finding
 below gives the failing case, its severity, what was done, and the test or run that covers
 it. "Pending" means the covering bench is not built yet and the item is on the pending list.
 
@@ -45,7 +48,8 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
    * - R4
      - The sequencer misses 1 GHz at the slow library corner.
      - serious
-     - Phase-end flags one cycle early, static pins as false paths.
+     - At most two kit gates between flops, static pins as false paths. The routed sequencer
+       still misses by 0.06 ns (sequencer_slack_slow).
      - seqflow slack rows.
    * - R5
      - The ladder draws more than 100 nA at ff, bcs, 85 C.
@@ -156,15 +160,9 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - The synthesised sequencer miscounted at ss (2 DIS, 5 WL and no SNS cycle), READY pulsed
        for about 100 ps a cycle early, and every macro bench ran the RTL with 50 ps of delay.
      - serious
-     - Every output is now a flop's Q (READY through a buffer from the IDLE flop, which
-       synthesis merged with it), the phases are one-hot, and the read cycle is taken with the
-       kit-cell sequencer. Three structures were tried (one-hot with three clock gates,
-       twisted-ring timers with four, phase flops clocked only on phase ends with two). The
-       last counts every phase and makes no READY pulse at tt, ff, sf and fs, but at ss the
-       first read after reset takes 2 DIS cycles and a request in READY's first cycle is lost,
-       and the slow library misses by 0.274 ns. Listed (seq_cells rows, sequencer_slack_slow).
-       The read bench at ss, whose requester sets REQ up a cycle ahead, reads every bit with a
-       read cycle of 7.61 ns.
+     - Every output is a flop's Q, the phases are one-hot, and the read cycle is taken with the
+       kit-cell sequencer. With at most two kit gates between flops (Q7) it counts every phase
+       and makes no READY pulse at every corner, with 1.5 fF of wire on each net.
      - seq_cells rows at every corner (phase lengths, READY pulses, extra edges, clock to
        SA_EN); read bench at ss on the kit-cell sequencer and the extracted column; seqflow.
    * - R19
@@ -208,9 +206,8 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
    * - Q2
      - Review of the new sequencer: it miscounted at ss and took 8.25 pJ per access.
      - serious
-     - See R17. The phase and output flops are now clocked only on phase ends, which cuts the
-       flop clock cycles of an access from about 230 to 190, and the sequencer takes 9.15 pJ
-       against 1.2; the energy row is listed.
+     - See R17. The phase and output flops are clocked only on phase ends and requests, and the
+       sequencer takes 9.64 pJ with wire on its nets against 1.2; the energy row is listed.
      - seq_cells rows; energy bench.
    * - Q3
      - Review of the new sequencer: the three clock gates ran through reset (504 uA at tt).
@@ -238,6 +235,30 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - The energy window counts from the right READY edges, the standby clock stops 8 cycles
        after READY, and READY's next state is the NOR of the other phases.
      - energy bench; standby_clock_stop and standby_keep_low rows; monitor tests.
+   * - Q7
+     - With 1.5 fF of wire on each net the kit-cell sequencer miscounted at ss.
+     - serious
+     - At most two kit gates between flops (Design failures, Sequencer).
+     - seq_cells rows, also at ss and 85 C; read bench at ss.
+   * - Q8
+     - Review of the restructure: the flow repaired hold against the CTS tree on CLK, then
+       removed the tree, and a delay cell left on REQ took the routed slow-library slack to
+       -0.11 ns.
+     - serious
+     - The tree is removed before timing is repaired, and the nets of the two reset buffers
+       are kept. The routed sequencer misses by 0.06 ns (listed).
+     - seqflow slack rows.
+   * - Q9
+     - Review of the restructure: READY and IDLE held one state in two flops on two clocks,
+       so a late READY capture would leave the phase group out of step and hang the sequencer.
+     - serious
+     - Both flops take the same D on the timer gate's own output.
+     - seq_cells rows at every corner.
+   * - Q10
+     - Review of the restructure: both clock gates passed every edge in reset while CLK ran.
+     - moderate
+     - STEP follows RST_N, and the timer runs after release only while READY is low.
+     - reset test in Icarus (fails on any gated edge in a reset with CLK running).
    * - S1
      - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
        rarely contain a 1.6% cell.

@@ -7,8 +7,8 @@ set_clock_uncertainty 0.02 [get_clocks clk]
 set_input_delay 0.2 -clock clk [get_ports {req we}]
 set_input_transition 0.1 [all_inputs]
 
-# The phase lengths are static pins, set before reset is released and never
-# changed while the sequencer runs, so no path from them is timed.
+# The phase lengths are static pins, changed only while READY is high and a
+# cycle or more before the request they apply to, so no path from them is timed.
 set_false_path -from [get_ports {t_dis[*] t_cut[*] t_wl[*] t_sns[*]}]
 
 # RST_N only reaches the reset synchronizer, whose output is timed as usual

@@ -20,9 +20,11 @@ export SETUP_SLACK_MARGIN = 0.03
 # Hand-placed clock drivers and delay cells stay
 export PRE_FLOORPLAN_TCL = $(SEQ_ROOT)/flow/seq_flow_keep.tcl
 
-# CLK feeds only the two clock gates, so its tree is one strong buffer. A
-# deeper tree adds 0.3 ns at the slow corner, which the outputs cannot afford.
+# CLK feeds only the two clock gates. CTS puts buffers on it, which the
+# script after CTS removes before it repairs timing.
 export CTS_ARGS = -clk_nets clk -root_buf sg13g2_buf_16 -buf_list sg13g2_buf_16
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SEQ_ROOT)/flow/seq_flow_clock.tcl
 
 # The outputs go straight from their flops to the pins
 export DONT_BUFFER_PORTS = 1

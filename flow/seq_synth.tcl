@@ -20,7 +20,9 @@ synth -top rumzo_sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty -D 500
 flatten
-opt_clean
+# Purging the flattened names lets each output pin take its driver's net, so
+# that insbuf adds no buffer between a flop and its pin
+opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge

@@ -49,9 +49,10 @@ set counts [seq_stat_counts [read $handle]]
 close $handle
 dict for {name value} $counts { puts "$name = $value" }
 # Every clocked flop costs energy, so the count is held at the design's own:
-# the phase group (six phases, six outputs and the 5-bit next load) and the
-# timer group (the 4-bit ring, RUNNING, DUE, KEEP and the reset flop), each
-# behind its own clock gate. READY is a phase, and REST needs no flop.
+# the timer group (the 4-bit ring, STEP, IDLE, READY, KEEP and the reset
+# flop) and the phase group (DIS, CUT, LAST, DONE, MORE, the six outputs and
+# the 5-bit next load), each behind its own clock gate. The WL phase is
+# decoded from WL_EN and RL_EN, and REST needs no flop.
 if {[dict get $counts flops] > 25} { incr failures }
 if {[dict get $counts latches] > 0} { incr failures }
 if {[dict get $counts clock_gates] != 2} { incr failures }

@@ -23,14 +23,23 @@ foreach line [split $log "\n"] {
       incr found
       set stuck $value
     }
+    if {$name eq "reset_gated_edges"} {
+      incr found
+      set gated $value
+    }
   }
 }
-if {$found != 2} {
-  puts stderr "no reset_unknowns or reset_stuck from the run"
+if {$found != 3} {
+  puts stderr "no reset_unknowns, reset_stuck or reset_gated_edges from the run"
   exit 1
 }
 # An output left high by a reset with the clock stopped fails the bench
 if {$stuck != 0} {
   puts stderr "$stuck resets with the clock stopped left an output high"
+  exit 1
+}
+# So does a clock gate that passes edges in reset while CLK runs
+if {$gated != 0} {
+  puts stderr "the clock gates passed $gated edges in reset with CLK running"
   exit 1
 }

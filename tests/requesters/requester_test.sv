@@ -215,7 +215,7 @@ module requester_test;
   march_test #(.StuckWord(3)) march_stuck ();
   burst_test burst ();
   read_test read_good ();
-  read_test #(.StuckWord(0)) read_stuck ();
+  read_test #(.StuckWord(15)) read_stuck ();
   reset_test reset ();
 
   int passed = 0, failed = 0;
@@ -258,14 +258,14 @@ module requester_test;
     check("hold_burst: levels steady at each strobe", burst.monitor.late == 0);
 
     check("read finishes", read_good.finished);
-    check("read: 4 strobes", read_good.monitor.strobes == 4);
+    check("read: 2 strobes", read_good.monitor.strobes == 2);
     check("read: no wrong bit", read_good.monitor.wrong == 0 && read_good.model_errors == 0);
     check("read: levels steady at each strobe", read_good.monitor.late == 0);
     check("read: every request taken in READY's second cycle",
-          read_good.second_cycle == 8 && read_good.other_cycle == 0);
-    check("read: the inverse written last", read_good.memory.words[0] == 16'haaaa
-          && read_good.memory.words[15] == 16'h5555);
-    // 0xAAAA, the second write to word 0, is the only one with a one in bit 5
+          read_good.second_cycle == 4 && read_good.other_cycle == 0);
+    check("read: the inverse of the checkerboard written", read_good.memory.words[0] == 16'h5555
+          && read_good.memory.words[15] == 16'haaaa);
+    // 0xAAAA, written to word 15, has a one in bit 5
     check("read: the stuck cell reads wrong once", read_stuck.monitor.wrong == 1);
     check("read: the requester counts it too", read_stuck.model_errors == 1);
 

@@ -34,10 +34,12 @@ view the column had. macro_schematic forces the column's schematic with its esti
 loads. The figures come from the CI run on a clean clone of 2026-12-25 at 00:55 (commit 1be17fe, the
 same circuits and benches as now), except standby and energy, whose stored pattern failed to
 load in that run and which come from `signoff sim` runs of 2026-12-25 on the same extracted
-column. Mismatch figures use 30 fixed-seed samples a corner. The sequencer's rows come from
-`make seq-bench seq-reset seqflow` and `signoff sim signoff/rumzo.toml seq_cells` on the present
-sequencer, not from that CI run. So do the rows marked "(2026-12-25 run)": `signoff sim` runs of
-the present design made on 2026-12-25 between 14:50 and 15:10 UTC, one bench at one corner. Every
+column. Mismatch figures use 30 fixed-seed samples a corner. The sequencer's rows, and the rows
+marked "(2026-12-26 run)", come from `make seq-bench seq-reset seqflow` and `signoff sim` runs of
+the present sequencer made on 2026-12-26 between 05:50 and 06:30 UTC, one bench at one corner,
+not from that CI run. The kit-cell sequencer carries 1.5 fF of estimated wire on every internal
+net in every bench that uses it. The rows marked "(2026-12-25 run)" are `signoff sim` runs of the
+design made on 2026-12-25 between 14:50 and 15:10 UTC, before the sequencer was restructured. Every
 bit row now counts DOUT against the expected word on the analog side at each strobe of the
 requester; the CI run of 00:55 still counted inside the co-simulation (Design review of the
 drawn column, R22).
@@ -45,29 +47,31 @@ drawn column, R22).
 | Row | Limit | Figure | Corner | Bench, column view | Status |
 |---|---|---|---|---|---|
 | function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits on the analog count (32 strobes, requester's count 0, no desync; 2026-12-25 run) | tt | macro, extracted | met |
-| checkerboard | 0 bits | 0 bits at every corner | all | macro, extracted | met |
+| checkerboard | 0 bits | 0 bits at every corner (RTL sequencer through d_cosim); with the kit-cell sequencer at ss, words 0 and 15 written to the inverse of the stored checkerboard and read back with 0 wrong bits at -20 C and 85 C (2026-12-26 run) | all | macro, extracted; read, extracted, kit-cell sequencer | met |
 | checkerboard_schematic | 0 bits | 0 bits at every corner | all | macro_schematic, schematic | met |
-| read_cycle, clock edge to latched data | 8 ns | 7.61 ns, every bit right (2026-12-25 run) | ss | read, extracted, kit-cell sequencer | met |
-| read_errors (project), two reads of the checkerboard | 0 bits | 0 (2026-12-25 run) | ss | read, extracted, kit-cell sequencer | met |
-| read_cycle_stretch | 5 ns | 7.61 ns | ss | read, extracted, kit-cell sequencer | missed (stretch) |
+| read_cycle, clock edge to latched data | 8 ns | 7.64 ns, every bit right; 7.63 ns at 85 C (2026-12-26 run) | ss | read, extracted, kit-cell sequencer | met |
+| read_errors (project), two reads after writes that flip every cell of words 0 and 15, requests in READY's second cycle | 0 bits | 0 (2026-12-26 run) | ss | read, extracted, kit-cell sequencer | met |
+| read_errors_hot (project), the same at 85 C | 0 bits | 0 (2026-12-26 run) | ss, 85 C | read, extracted, kit-cell sequencer | met |
+| read_cycle_stretch | 5 ns | 7.64 ns | ss | read, extracted, kit-cell sequencer | missed (stretch) |
 | sense_margin, mean - 3 sigma | 40 mV | 217 (tt), 166 (ss), 232 (ff), 186 (sf), 238 (fs) mV | all | sense, two extracted columns on the ladder | met |
 | hold_zero, mean + 3 sigma | 150 mV | 0.25 (tt), 25.5 (ss), 2.5 (ff), 5.2 (sf), 0.9 (fs) mV | all | hold, extracted | met |
 | hold_one | every sample | every sample | all | hold, extracted | met |
 | standby, 75% zeros, ladder included | 400 nA | 220 nA | tt | standby, extracted | met |
 | standby_hot (stretch) | 2 uA | not run at ff since the column was drawn (18.1 uA on the schematic) | ff | standby, extracted | missed (stretch) |
-| energy per access, two reads per write | 3 pJ | 12.98 pJ (sequencer 9.15 pJ: flops 4.06, logic 3.08, outputs 1.25, clock gates 0.76; KEEP tail 2.01 pJ a burst apart), 0 wrong bits on the analog count (2026-12-25 run) | tt | energy, extracted, kit-cell sequencer | missed |
+| energy per access, two reads per write | 3 pJ | 13.46 pJ (sequencer 9.64 pJ with wire on its nets: flops 4.04, logic 3.14, outputs 1.56, clock gates 0.90; KEEP tail 1.72 pJ a burst apart), 0 wrong bits on the analog count (2026-12-26 run) | tt | energy, extracted, kit-cell sequencer | missed |
 | ladder_current | 100 nA | 33.8 to 91.5 nA (91.5 at ff) | all | ladder | met |
 | idle_buffer_stability, phase margin | 60 deg | 77 to 82 deg | all | idlebuf | met |
 | idle_buffer_startup | 5 mV | 0.9 to 1.9 mV | all | idlebuf | met |
 | sequencer_bench, failures | 0 | 0 | - | sequencer | met |
 | sequencer_reset, unknown outputs | 0 | 0 | - | sequencer (Icarus) | met |
 | sequencer_violations | 0 | 0 | - | seqflow | met |
-| sequencer_slack_slow | 0 ns | -0.274 ns | slow library | seqflow | missed |
-| sequencer_slack_fast | 0 ns | +0.136 ns | fast library | seqflow | met |
-| seq_cells_phases (project) | 0 phases | 0 at tt, ff, sf and fs; no figure at ss, where the bench's fourth access is lost (2026-12-25 run) | all | seq_cells, Yosys netlist | missed at ss |
-| seq_cells_ready_pulses (project) | 0 pulses | 0 at tt, ff, sf and fs; no figure at ss | all | seq_cells, Yosys netlist | missed at ss |
-| seq_cells_glitches (project) | 0 edges | 0 at tt, ff, sf and fs; no figure at ss | all | seq_cells, Yosys netlist | missed at ss |
-| reset_in_word_line, other_words_changed, ready_high_in_reset (project), RST_N in the WL phase of a read and of a write | 2 cuts, 0 cells, 0 | 2, 0 of 208 cells, 0 (2026-12-25 run) | tt | reset, extracted, kit-cell sequencer | met |
+| sequencer_slack_slow | 0 ns | -0.063 ns | slow library | seqflow | missed |
+| sequencer_slack_fast | 0 ns | +0.127 ns | fast library | seqflow | met |
+| seq_cells_phases (project) | 0 phases | 0 at every corner (2026-12-26 run) | all | seq_cells, Yosys netlist with wire | met |
+| seq_cells_ready_pulses (project) | 0 pulses | 0 at every corner (2026-12-26 run) | all | seq_cells, Yosys netlist with wire | met |
+| seq_cells_glitches (project) | 0 edges | 0 at every corner (2026-12-26 run) | all | seq_cells, Yosys netlist with wire | met |
+| seq_cells_phases_hot, seq_cells_ready_pulses_hot, seq_cells_glitches_hot (project), the same at 85 C | 0, 0, 0 | 0, 0, 0 (2026-12-26 run) | ss, 85 C | seq_cells, Yosys netlist with wire | met |
+| reset_in_word_line, other_words_changed, ready_high_in_reset (project), RST_N in the WL phase of a read and of a write | 2 cuts, 0 cells, 0 | 2, 0 of 208 cells, 0 (2026-12-26 run) | tt | reset, extracted, kit-cell sequencer | met |
 | standby_clock_stop, standby_keep_low (project) | 8 cycles, 60 mV | 8 cycles, under 0.01 mV (2026-12-25 run) | tt, ff | standby, extracted | met |
 | model_agreement | 10% | no model yet | - | - | open |
 | column_read (column configuration), rows 0 and 15 | 0 reads | 0 at every corner | all | column, extracted | met |
@@ -87,7 +91,7 @@ drawn column, R22).
 
 The drawn column changed several figures against the schematic. Its bitline carries 28 fF of
 wiring instead of the estimated 6 fF, so a one reaches less of its level by the sense instant
-and the read cycle at ss went from 6.74 to 7.12 ns with the RTL sequencer (7.61 ns now, with the
+and the read cycle at ss went from 6.74 to 7.12 ns with the RTL sequencer (7.64 ns now, with the
 sequencer on kit cells driving the macro). Its word-lines carry 28 fF of wire each
 instead of 8 fF, which raised the idle sag from about 9 to 12 to 15 mV even with the VIDLE
 decoupling doubled to 20 pF. The drawn cell couples ST to STB and carries more junction on ST,
@@ -220,10 +224,16 @@ WL phase at 3 cycles or more, because at ss a read with T_WL at 0 or 1 read ever
 and a 2-cycle write left a written one short of the loop.
 
 The sequencer (rtl/sequencer.sv) keeps its phase in one-hot flops and takes every output from a
-flop, so no output moves between clock edges. The phase and output flops sit behind one clock
-gate that opens only on the edge that ends a phase. A 4-bit twisted ring behind a second gate
-runs through the access and its KEEP tail and is loaded at each phase edge with a length that
-the phase flops computed one phase ahead. Each gate drives its flops through one kit buffer.
+flop, so no output moves between clock edges. A timer group behind one clock gate runs through
+each access and its KEEP tail: a 4-bit twisted ring counts each phase, and READY, STEP and KEEP
+are decided there. A phase group behind a second gate takes only the edge that ends a phase or
+the one that takes a request; it holds the phases and the outputs and computes the next phase's
+ring load one phase ahead. At the slow corner a kit flop's clock-to-Q and setup leave about
+0.35 ns between two flops, so every path is at most two kit gates long, and the timer's gates
+are written cell by cell. READY is a flop on the timer gate's own output, so that it settles
+0.59 ns after CLK at ss, -20 C (seq_cells, 2026-12-26 run) and a requester can take it on the
+next edge. Both gates stay shut in reset, and while READY is high the loads of DIS come straight
+from the T pins, so a code changed in READY applies to the next access.
 
 ### Cell
 

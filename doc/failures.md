@@ -40,7 +40,7 @@ wl_rails, which drives ACT, ACTB and IDLEG to all rows.
 **Timing at the slow library corner.** Choosing the static phase lengths takes two gate levels,
 and combining them with the last-cycle flag adds a third. The first cut had 8 levels and
 -0.81 ns of slack; the flag now selects the next state and the length logic is its own
-module, which gives -0.48 ns. Still open.
+module, which gave -0.48 ns. Superseded by the restructure under Wire on the kit-cell netlist.
 
 **Sequencer energy.** A flop with steady D costs about 20 fJ a cycle and the clock gate 14 to
 28 fJ, and the logic adds about 250 fJ a cycle, so one isolated read costs 5.9 pJ in the
@@ -64,12 +64,14 @@ library (`make seqflow`, flow/seq_flow.tcl) and +0.127 ns at the fast one. The s
 leaves little room: the gated clock reaches the flops 0.62 ns after CLK (0.32 ns of root tree,
 0.30 ns of clock gate), a loaded dfrbpq_2 takes 0.40 ns to Q and 0.17 ns of setup, so an output
 arrives 1.03 ns after CLK with no logic at all and a flop-to-flop path has about 0.3 ns, two
-simple gates. The worst path, WL_EN through three gates into ring B, needs 0.66 ns. Still open.
+simple gates. The worst path, WL_EN through three gates into ring B, needed 0.66 ns. Superseded by
+the restructure under Wire on the kit-cell netlist.
 
 **Kit-cell sequencer at ss.** On the Yosys netlist, seq_cells at ss (1.08 V, -20 C) counts the
 default read and write right but gives a WL phase of 3 cycles instead of 8 at codes 0, 0, 7, 3
 (`signoff sim signoff/rumzo.toml seq_cells --corner ss`). The routed netlist, converted the same
-way, instead lengthened SNS to 5 cycles there. Both are the slow-corner timing above. Still open.
+way, instead lengthened SNS to 5 cycles there. Both are the slow-corner timing above, mended by
+the restructure under Wire on the kit-cell netlist.
 
 **Sequencer energy with every output from a flop.** The energy bench at tt gives 13.55 pJ per
 access, of which the kit-cell sequencer takes 9.77 pJ: 4.15 pJ its flops other than the outputs,
@@ -97,7 +99,8 @@ insertion delay (about 0.35 ns at cold ss) and has about 0.6 ns for clock-to-Q, 
 the latch setup. The timer's ring and STEP paths through ACCEPT are three gates deep. The
 routed netlist has -0.27 ns of slack at the slow library on the same paths (`make seqflow`),
 +0.14 ns at the fast one and no violations. The likely fix is to decide the entry into READY
-a phase ahead, so that the enable comes from a flop that settled a cycle earlier. Still open.
+a phase ahead, so that the enable comes from a flop that settled a cycle earlier. Superseded by
+the restructure under Wire on the kit-cell netlist.
 
 **DUE held through READY's first cycle.** A flag set through the phase before READY kept DUE
 high in READY's first cycle, so that the phase gate would open there without waiting on IDLE
@@ -134,6 +137,33 @@ resistor in series with each meter cured it.
 
 **Floating phase pins in the first cell netlist.** The converter renamed `t_dis[0]` to
 `t_dis_0`, so the pins were left open. Bus bits now map to `t_dis0`.
+
+**Wire on the kit-cell netlist.** Once every internal net of the kit-cell netlist carried
+1.5 fF of estimated wire and each output 3 fF more, the sequencer miscounted at ss. seq_cells gave
+24 phase errors, 5 READY pulses and 24 extra edges at -20 C and 22, 4 and 20 at 85 C, and on the
+read bench the timed read's WL phase lasted 4 cycles (read cycle 8.63 ns) at -20 C, while at 85 C
+a write's WL phase was held 12 cycles (`signoff sim`, 2026-12-26, before the change). OpenSTA on
+that netlist with 1.5 fF a net gave -0.44 ns at the slow library. There a flop's clock-to-Q (0.3
+to 0.45 ns) and setup (0.2 ns) leave about 0.35 ns between two flops on one clock, two kit gates,
+and less where a gate's enable comes from a flop behind a gate. The worst paths had four to six
+gates, and IDLE, which enabled the phase gate, sat behind that gate.
+
+The timer's logic is now written cell by cell through thin wrappers, because Yosys's mapping put
+mux2 cells and long chains on the busiest nets, and every path is at most two gates. READY and
+IDLE are one state in two flops on the timer gate's own output, so the pin and both gate enables
+settle early. The phase group takes no edge in READY but the one that takes a request, so no REQ
+reaches its data, and the loads of DIS come straight from the pins there. The WL phase is decoded
+from WL_EN and RL_EN, which freed the flop that READY now uses, and STEP follows RST_N so that
+both gates stay shut in reset. The structures tried, at the slow library with 1.5 fF a net, went
+from -0.60 ns (one-hot loads by a priority chain) through -0.21 ns (timer cell by cell) to
+-0.02 ns; the routed sequencer has -0.06 ns there (`make seqflow`). A review of the change found
+READY and IDLE first on two clocks, the gates open in reset and the flow's hold repair leaving a
+delay cell on REQ (Design review, Q8 to Q10); all three are mended. In scratch runs that replayed
+290 cycles of the RTL's own trace (requests in READY's first and second cycles, in the KEEP tail
+and with the timer gated off, codes changed in READY), the kit-cell netlist matched the RTL in
+every cycle at ss, -20 C and 85 C, and so did the routed netlist with its extracted wire lumped on
+each net. With 3 fF on every net it missed phase edges at ss (178 and 90 of 290 cycles wrong), so
+the margin is less than twice the wire estimate.
 
 ## Ladder and idle buffer
 
@@ -529,6 +559,6 @@ the falling edge, and at ss it reached the sequencer 0.28 ns before the sampling
 late for REQ's delay cell and the phase flops' setup, so the request was taken an edge later
 and the read cycle at ss read 8.61 ns. A requester's flops on CLK launch REQ just after the
 rising edge, nearly a cycle ahead of the edge that samples it, as seq_cells drives it, so the
-read script now does the same. The read cycle at ss is 7.61 ns with every bit right (read
+read script now does the same. The read cycle at ss was then 7.61 ns with every bit right (read
 bench, `signoff sim signoff/rumzo.toml read --corner ss`, 2026-12-25). The reset script still
 works on the falling edge, which places RST_N in the middle of a WL cycle.
