@@ -127,14 +127,18 @@ prints first.
 
 ### Simulation time
 
-The CI run of 2026-12-25 at 15:23 on a clean clone (commit bef3798, 8 cores) took 51.0 minutes
-of wall time and ended SIGNOFF OPEN for rumzo, with every failing row on the pending list, and
-SIGNOFF PASS for the column. Read with the shared bench-times tool from the run folders, its
-benches took 249.6 minutes (macro 76.1, macro_schematic 72.8, sense 29.5, seq_cells 15.7,
-hold_burst 14.7, energy 13.3, reset 6.3, hold 6.2, standby 4.9, read 3.5, seqflow 3.1, the rest
-3.2), and the three planted faults of the macro's configuration 14.3 minutes of wall time more.
-These are wall minutes of runs that shared the cores, so they overstate the CPU time, but the
-total is still over the 240 allowed (ci_cpu). The older figures below are kept for comparison.
+The CI run of 2026-12-26 at 06:14 on a clean clone (commit 2823360, 8 cores) took 70.1 minutes
+of wall time and ended SIGNOFF OPEN for rumzo, with 36 of 44 spec items passed and every failing
+row on the pending list, and SIGNOFF PASS for the column. Read with the shared bench-times tool
+from the run folders, its benches took 359.1 minutes (macro_schematic 96.2, macro 95.4, sense
+44.4, seq_cells 36.0, energy 19.8, hold_burst 19.6, read 13.9, hold 9.2, reset 8.4, standby 7.0,
+seqflow 3.9, the rest 5.4), and the three planted faults of the macro's configuration 18.8
+minutes of wall time more. These are wall minutes of runs that shared the cores, so they
+overstate the CPU time, but the total is over the 240 allowed and the wall time over the 60
+minutes (ci_cpu). The sense and macro runs, unchanged since the run of 2026-12-25 at 15:23
+(51.0 minutes, 249.6 bench minutes), took longer in this one, so part of the rise is the
+machine's load; the rest is seq_cells and read, which now carry wire and run at ss, 85 C too.
+The older figures below are kept for comparison.
 
 Minutes of each bench's runs in the CI run of 2026-12-24 at 21:29 on a clean clone (8 cores,
 every run on one ngspice thread, read with the shared bench-times tool from the run folders'
