@@ -52,7 +52,7 @@ module rumzo_sequencer (
 
   rumzo_sequencer_loads loads (
     .t_dis, .t_cut, .t_wl, .t_sns,
-    .dis_load, .cut_load, .sense_load, .tail_load(),
+    .dis_load, .cut_load, .sense_load,
     .read_word_load, .write_word_load, .read_after_load, .write_after_load,
     .read_rest_load, .write_rest_load, .dis_single, .cut_single, .sense_single,
     .read_after_single, .write_after_single, .read_rest_none, .write_rest_none
@@ -136,7 +136,9 @@ module rumzo_sequencer (
   rumzo_nand3 timer_enable_gate (.a(req_n), .b(keep_n), .c(starting_n), .y(timer_enable));
   rumzo_o21ai phase_enable_gate (.a1(ready_n), .a2(req_n), .b1(running), .y(phase_enable));
 
-  // A phase ends on STEP, or a request is taken in READY, where STEP is low
+  // A phase ends on STEP, or a request is taken in READY, where STEP is low.
+  // The selects are drawn in copies, so that none drives more than two gate
+  // inputs of the ring and STEP; the copies take READY from either of its flops.
   logic load_select, load_select_high, load_select_timer, load_hold, load_hold_high;
 
   rumzo_o21ai load_select_gate (.a1(ready_n), .a2(req_n), .b1(running), .y(load_select));
@@ -295,7 +297,6 @@ module rumzo_sequencer_loads (
   output logic [3:0] dis_load,
   output logic [3:0] cut_load,
   output logic [3:0] sense_load,
-  output logic [3:0] tail_load,
   output logic [3:0] read_word_load,
   output logic [3:0] write_word_load,
   output logic [3:0] read_after_load,
@@ -339,6 +340,7 @@ module rumzo_sequencer_loads (
   endfunction
 
   int setup_cycles, word_cycles, read_rest, write_rest;
+  logic [3:0] tail_load;
 
   always_comb begin
     setup_cycles = int'(t_dis) + int'(t_cut) + 2;
@@ -371,7 +373,8 @@ module rumzo_sequencer_loads (
     write_after_single = (write_rest == 1);
     tail_load = ahead(TAIL - 1);
 
-    // REST's own length, for a read and for a write that have one
+    // READY's tail after REST, loaded as REST starts; zero where there is no
+    // REST, because DONE is then the phase before READY
     read_rest_load = read_rest_none ? 4'b0000 : tail_load;
     write_rest_load = write_rest_none ? 4'b0000 : tail_load;
   end
