@@ -259,6 +259,12 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - moderate
      - STEP follows RST_N, and the timer runs after release only while READY is low.
      - reset test in Icarus (fails on any gated edge in a reset with CLK running).
+   * - N1
+     - The README omitted that the standby figure needs CLK stopped and excludes the
+       sequencer's kit-cell leakage.
+     - minor
+     - Both are stated in the Ports section and the standby row.
+     - README.
    * - S1
      - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
        rarely contain a 1.6% cell.

@@ -56,7 +56,7 @@ drawn column, R22).
 | sense_margin, mean - 3 sigma | 40 mV | 217 (tt), 166 (ss), 232 (ff), 186 (sf), 238 (fs) mV | all | sense, two extracted columns on the ladder | met |
 | hold_zero, mean + 3 sigma | 150 mV | 0.25 (tt), 25.5 (ss), 2.5 (ff), 5.2 (sf), 0.9 (fs) mV | all | hold, extracted | met |
 | hold_one | every sample | every sample | all | hold, extracted | met |
-| standby, 75% zeros, ladder included | 400 nA | 220 nA | tt | standby, extracted | met |
+| standby, 75% zeros, ladder included | 400 nA | 220 nA, macro only; the leakage of the sequencer's kit cells is not included | tt | standby, extracted | met |
 | standby_hot (stretch) | 2 uA | not run at ff since the column was drawn (18.1 uA on the schematic) | ff | standby, extracted | missed (stretch) |
 | energy per access, two reads per write | 3 pJ | 13.46 pJ (sequencer 9.64 pJ with wire on its nets: flops 4.04, logic 3.14, outputs 1.56, clock gates 0.90; KEEP tail 1.72 pJ a burst apart), 0 wrong bits on the analog count (2026-12-26 run) | tt | energy, extracted, kit-cell sequencer | missed |
 | ladder_current | 100 nA | 33.8 to 91.5 nA (91.5 at ff) | all | ladder | met |
@@ -207,6 +207,8 @@ Standby is entered with the clock running for at least 8 cycles after READY rise
 RST_N low, so that KEEP has fallen and the idle buffer is off. In reset WL_EN falls at once and
 the word-lines return toward the idle level before the delayed clear releases the read-lines
 and bitlines, so no word but the accessed one can change. The clock may stop in reset.
+CLK may stop once those 8 cycles have passed, as it may in reset. The standby current holds
+only with CLK stopped.
 RST_N taken low within a clock-to-Q of the edge that starts an access or its WL phase can
 leave a runt on WL_EN or ACC.
 
