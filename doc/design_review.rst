@@ -111,8 +111,8 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - A written one has no margin at ss: ST reaches only 0.54 V, the old M3 cannot pull STB
        down before RL falls, and every one of the checkerboard reads as zero.
      - serious
-     - M3 is 0.3/0.3 um (lower threshold, trip 0.46 V at ss) and M4 the minimum 0.15/0.13 um.
-       STB is at 0.1 mV when RL falls at ss, and the zero write still completes.
+     - M3 was made 0.3/0.3 um (lower threshold, trip 0.46 V at ss) and M4 the minimum
+       0.15/0.13 um. STB was then at 0.1 mV when RL fell at ss (W1 below for the present cell).
      - write_one, write_zero (write bench, 30 samples at ss) and write_errors at every corner;
        checkerboard at ss.
    * - R14
@@ -265,6 +265,12 @@ it. "Pending" means the covering bench is not built yet and the item is on the p
      - minor
      - Both are stated in the Ports section and the standby row.
      - README.
+   * - W1
+     - At ss with mismatch, 6% of written ones fell back to zero, because the word-line rose
+       late on its sixteen-column load.
+     - serious
+     - Faster word-line driver, and M3 at 0.3/0.5 um.
+     - write_errors_mismatch (full-row write bench), make macro-mismatch.
    * - S1
      - hold_zero can pass while several of the 256 cells cannot hold a zero, since 30 samples
        rarely contain a 1.6% cell.

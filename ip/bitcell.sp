@@ -9,10 +9,11 @@ xm2a VDD STB NL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.03p ps=0.98
 xm2b NL STB ST VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
 
 * driver and STB load
-* A written one reaches ST only as WL less M1's threshold, 0.53 V at ss and -20 C, so M3 is
-* long for its lower threshold and wide, and trips at 0.46 V there. M4 is minimum, because its
-* gate current is most of what lifts a stored zero when cold.
-xm3 STB ST VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* A written one reaches ST only as WL less M1's threshold, about 0.5 V at ss and -20 C, and M3
+* must pull STB down from there before RL falls. At 0.5 um its threshold is 50 mV below that at
+* 0.3 um, which keeps a written one's STB under half of VDD at 3 sigma. M4 is minimum, because
+* its gate current is most of what lifts a stored zero when cold.
+xm3 STB ST VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm4 STB ST N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.03p ad=0.051p ps=0.7u pd=0.98u
 
 * loop cut, off while RL is high

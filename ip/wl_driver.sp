@@ -29,8 +29,11 @@ xg3n GNDG PGB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 xg4p GNDB GNDG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xg4n GNDB GNDG VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* output stage on about 15 fF of word-line, from the shared rails of wl_rails
-xpu WL PG VDDW VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* output stage on about 34 fF of word-line (sixteen drawn columns), from the shared rails of
+* wl_rails. A written one reaches ST only as WL less M1's threshold, so at ss WL must be at
+* VDD well before RL falls. The pull-up is 0.18 um long because at 0.13 um it leaks three
+* times more per width into VIDLE at ff.
+xpu WL PG VDDW VDD sg13_lv_pmos w=2.5u l=0.18u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xng WL GNDG VSSW VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xni WL IDLEG VIDLE VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 .ends wl_driver
@@ -47,15 +50,16 @@ xd2p A2 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 xd2n A2 A1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xd3p A3 A2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xd3n A3 A2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd4p ACCD A3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd4n ACCD A3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xd4p ACCD A3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xd4n ACCD A3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-* ACTB = NAND(ACC, ACCD), ACT its inverse, each on sixteen gates
+* ACTB = NAND(ACC, ACCD), ACT its inverse, each on sixteen gates (about 30 and 20 fF); the
+* falling ACTB and rising ACT start every word-line, so those edges are the strong ones
 xt1p ACTB ACC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xt2p ACTB ACCD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xt1n ACTB ACC T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.2p ps=2.68u pd=2.4u
-xt2n T1 ACCD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.34p ps=2.4u pd=2.68u
-xt3p ACT ACTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.34p ad=0.68p ps=3.7u pd=5.36u
+xt1n ACTB ACC T1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=0.6p ps=6.68u pd=6.4u
+xt2n T1 ACCD VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.6p ad=1.02p ps=6.4u pd=6.68u
+xt3p ACT ACTB VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.85p ad=1.7p ps=6.7u pd=11.36u
 xt3n ACT ACTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * IDLEG = NOR(ACC, ACCD): idle switches only while both are low, sixteen of them
@@ -68,8 +72,9 @@ xi2n IDLEG ACCD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=
 xip ACCB ACC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xin ACCB ACC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* one word-line rises at a time
-xhead VDDW ACCB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.34p ad=0.68p ps=3.7u pd=5.36u
+* One word-line rises at a time. Its width sets how fast, and its leakage at ff sets how far
+* VIDLE is pulled up in standby, which a longer channel cuts more than it cuts the drive.
+xhead VDDW ACCB VDD VDD sg13_lv_pmos w=5u l=0.25u ng=2 as=0.85p ad=1.7p ps=6.7u pd=11.36u
 
 * the selected word-line falls and fifteen are held at ground
 xfoot VSSW ACC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.34p ad=0.68p ps=3.7u pd=5.36u

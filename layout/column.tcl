@@ -96,7 +96,7 @@ proc col::draw_bitcell {} {
     set yp 2.6
     # NMOS: access (BL to ST, gate WL) and driver (STB to VSS, gate ST, its poly joined to M4's)
     set ma [col::mos sg13_lv_nmos 0.15 0.2 1.3 $yn topc 0 botc 1 viasrc 100 viadrn 100]
-    set m3 [col::mos sg13_lv_nmos 0.3 0.3 2.6 $yn topc 0 botc 0]
+    set m3 [col::mos sg13_lv_nmos 0.3 0.5 2.6 $yn topc 0 botc 0]
     # PMOS: M2a and M2b in series (VDD, NL, ST), M4 and M5 in series (STB, N, VDD)
     set m2a [col::mos sg13_lv_pmos 0.15 0.13 0.765 $yp topc 0 botc 1]
     set m2b [col::mos sg13_lv_pmos 0.15 0.13 1.335 $yp topc 0 botc 1]

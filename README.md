@@ -37,8 +37,11 @@ load in that run and which come from `signoff sim` runs of 2026-12-25 on the sam
 column. Mismatch figures use 30 fixed-seed samples a corner. The sequencer's rows, and the rows
 marked "(2026-12-26 run)", come from `make seq-bench seq-reset seqflow` and `signoff sim` runs of
 the present sequencer made on 2026-12-26 between 05:50 and 06:30 UTC, one bench at one corner,
-not from that CI run. The kit-cell sequencer carries 1.5 fF of estimated wire on every internal
-net in every bench that uses it. The rows marked "(2026-12-25 run)" are `signoff sim` runs of the
+not from that CI run. The rows marked "(2026-12-26 write run)" come from `signoff sim` runs of
+the present word-line driver and cell made on 2026-12-26 between 09:10 and 09:40 UTC, and the
+mismatch samples of the whole macro from `make macro-mismatch` in the same window. The kit-cell
+sequencer carries 1.5 fF of estimated wire on every internal net in every bench that uses it.
+The rows marked "(2026-12-25 run)" are `signoff sim` runs of the
 design made on 2026-12-25 between 14:50 and 15:10 UTC, before the sequencer was restructured. Every
 bit row now counts DOUT against the expected word on the analog side at each strobe of the
 requester; the CI run of 00:55 still counted inside the co-simulation (Design review of the
@@ -47,18 +50,18 @@ drawn column, R22).
 | Row | Limit | Figure | Corner | Bench, column view | Status |
 |---|---|---|---|---|---|
 | function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits on the analog count (32 strobes, requester's count 0, no desync; 2026-12-25 run) | tt | macro, extracted | met |
-| checkerboard | 0 bits | 0 bits at every corner (RTL sequencer through d_cosim); with the kit-cell sequencer at ss, words 0 and 15 written to the inverse of the stored checkerboard and read back with 0 wrong bits at -20 C and 85 C (2026-12-26 run) | all | macro, extracted; read, extracted, kit-cell sequencer | met |
+| checkerboard | 0 bits | 0 bits at every corner (RTL sequencer through d_cosim); with the kit-cell sequencer at ss, words 0 and 15 written to the inverse of the stored checkerboard and read back with 0 wrong bits at -20 C and 85 C (2026-12-26 write run); at ss with fixed-seed mismatch, 0 wrong bits in each of two samples (make macro-mismatch, Macro at ss with mismatch) | all | macro, extracted; read, extracted, kit-cell sequencer | met |
 | checkerboard_schematic | 0 bits | 0 bits at every corner | all | macro_schematic, schematic | met |
-| read_cycle, clock edge to latched data | 8 ns | 7.64 ns, every bit right; 7.63 ns at 85 C (2026-12-26 run) | ss | read, extracted, kit-cell sequencer | met |
-| read_errors (project), two reads after writes that flip every cell of words 0 and 15, requests in READY's second cycle | 0 bits | 0 (2026-12-26 run) | ss | read, extracted, kit-cell sequencer | met |
-| read_errors_hot (project), the same at 85 C | 0 bits | 0 (2026-12-26 run) | ss, 85 C | read, extracted, kit-cell sequencer | met |
+| read_cycle, clock edge to latched data | 8 ns | 7.64 ns, every bit right; 7.62 ns at 85 C (2026-12-26 write run) | ss | read, extracted, kit-cell sequencer | met |
+| read_errors (project), two reads after writes that flip every cell of words 0 and 15, requests in READY's second cycle | 0 bits | 0 (2026-12-26 write run) | ss | read, extracted, kit-cell sequencer | met |
+| read_errors_hot (project), the same at 85 C | 0 bits | 0 (2026-12-26 write run) | ss, 85 C | read, extracted, kit-cell sequencer | met |
 | read_cycle_stretch | 5 ns | 7.64 ns | ss | read, extracted, kit-cell sequencer | missed (stretch) |
 | sense_margin, mean - 3 sigma | 40 mV | 217 (tt), 166 (ss), 232 (ff), 186 (sf), 238 (fs) mV | all | sense, two extracted columns on the ladder | met |
-| hold_zero, mean + 3 sigma | 150 mV | 0.25 (tt), 25.5 (ss), 2.5 (ff), 5.2 (sf), 0.9 (fs) mV | all | hold, extracted | met |
+| hold_zero, mean + 3 sigma | 150 mV | 0.35 (tt), 39.0 (ss), 2.5 (ff), 7.0 (sf), 0.9 (fs) mV (2026-12-26 write run) | all | hold, extracted | met |
 | hold_one | every sample | every sample | all | hold, extracted | met |
-| standby, 75% zeros, ladder included | 400 nA | 220 nA, macro only; the leakage of the sequencer's kit cells is not included | tt | standby, extracted | met |
-| standby_hot (stretch) | 2 uA | not run at ff since the column was drawn (18.1 uA on the schematic) | ff | standby, extracted | missed (stretch) |
-| energy per access, two reads per write | 3 pJ | 13.46 pJ (sequencer 9.64 pJ with wire on its nets: flops 4.04, logic 3.14, outputs 1.56, clock gates 0.90; KEEP tail 1.72 pJ a burst apart), 0 wrong bits on the analog count (2026-12-26 run) | tt | energy, extracted, kit-cell sequencer | missed |
+| standby, 75% zeros, ladder included | 400 nA | 230 nA (2026-12-26 write run), macro only; the leakage of the sequencer's kit cells is not included | tt | standby, extracted | met |
+| standby_hot (stretch) | 2 uA | 17.8 uA (2026-12-26 write run) | ff | standby, extracted | missed (stretch) |
+| energy per access, two reads per write | 3 pJ | 13.55 pJ (sequencer 9.65 pJ with wire on its nets: flops 4.04, logic 3.14, outputs 1.56, clock gates 0.90; KEEP tail 1.72 pJ a burst apart), 0 wrong bits on the analog count (2026-12-26 write run) | tt | energy, extracted, kit-cell sequencer | missed |
 | ladder_current | 100 nA | 33.8 to 91.5 nA (91.5 at ff) | all | ladder | met |
 | idle_buffer_stability, phase margin | 60 deg | 77 to 82 deg | all | idlebuf | met |
 | idle_buffer_startup | 5 mV | 0.9 to 1.9 mV | all | idlebuf | met |
@@ -75,14 +78,15 @@ drawn column, R22).
 | standby_clock_stop, standby_keep_low (project) | 8 cycles, 60 mV | 8 cycles, under 0.01 mV (2026-12-25 run) | tt, ff | standby, extracted | met |
 | model_agreement | 10% | no model yet | - | - | open |
 | column_read (column configuration), rows 0 and 15 | 0 reads | 0 at every corner | all | column, extracted | met |
-| write_one (project), STB when the cut ends, mean + 3 sigma | 0.5 of VDD | 0.77 | ss | write, extracted | missed |
-| write_zero (project), ST when the cut ends, mean + 3 sigma | 0.5 of VDD | 0.12 | ss | write, extracted | met |
-| write_errors (project) | 0 | 0 | all | write, extracted | met |
+| write_one (project), STB of the drawn column's one when the cut ends, its row loaded by all sixteen columns, mean + 3 sigma | 0.5 of VDD | 0.42 (2026-12-26 write run) | ss | write, extracted | met |
+| write_zero (project), ST of its zero when the cut ends, mean + 3 sigma | 0.5 of VDD | 0.16 (2026-12-26 write run) | ss | write, extracted | met |
+| write_errors (project), cells of row 0 not in the written state at the next access, two writes that flip all sixteen | 0 | 0 at every corner (2026-12-26 write run) | all | write, extracted | met |
+| write_errors_mismatch (project), the same in each of 30 samples | 0 | 0 in every sample, 480 ones and 480 zeros written (2026-12-26 write run) | ss | write, extracted | met |
 | sa_decision (project), 40 mV past the offset | 1000 ps | 522 (tt), 886 (ss), 391 (ff), 628 (sf), 457 (fs) ps | all | sa, extracted amplifier | met |
 | sa_kickback (project) | 15 mV | 5.1 (tt), 5.9 (ss), 10.8 (ff), 4.5 (sf), 6.8 (fs) mV | all | sa, extracted amplifier on a 37.5 fF bitline | met |
-| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 1.83 (tt), -0.08 (ss), 1.95 (ff), 0.58 (sf), 2.97 (fs) | all | hold, extracted | missed at ss |
-| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 1.46 (tt), -0.44 (ss), 1.58 (ff), 0.22 (sf), 2.61 (fs) | all | hold, extracted | missed at ss and sf |
-| standby_vidle_error (project), mean + 3 sigma | 9 mV | 1.3 (tt), 0.9 (ss), 8.3 (ff), 5.3 (sf), 1.1 (fs) mV | all | hold, extracted | met |
+| hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 1.83 (tt), -0.08 (ss), 1.93 (ff), 0.58 (sf), 2.98 (fs) (2026-12-26 write run) | all | hold, extracted | missed at ss |
+| hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 1.46 (tt), -0.44 (ss), 1.57 (ff), 0.22 (sf), 2.62 (fs) (2026-12-26 write run) | all | hold, extracted | missed at ss and sf |
+| standby_vidle_error (project), mean + 3 sigma | 9 mV | 1.4 (tt), 0.9 (ss), 6.6 (ff), 5.4 (sf), 2.0 (fs) mV (2026-12-26 write run) | all | hold, extracted | met |
 | hold_burst (project), highest stored zero of 15 rows after 200 writes and reads of ones | 150 mV | 2.4 (sf), -1.7 (fs), -0.5 (ff) mV | sf, fs, ff | hold_burst, nominal devices, extracted | met |
 | hold_burst_peak (project), the same at any time in the burst | 150 mV | 121.7 (sf), 149.8 (fs), 152.0 (ff) mV | sf, fs, ff | hold_burst, extracted | missed at ff |
 | hold_burst_read (project), read-back after the burst | 0 bits | 0 (at ff on the analog count, 2026-12-25 run) | sf, fs, ff | hold_burst, extracted | met |
@@ -94,11 +98,10 @@ wiring instead of the estimated 6 fF, so a one reaches less of its level by the 
 and the read cycle at ss went from 6.74 to 7.12 ns with the RTL sequencer (7.64 ns now, with the
 sequencer on kit cells driving the macro). Its word-lines carry 28 fF of wire each
 instead of 8 fF, which raised the idle sag from about 9 to 12 to 15 mV even with the VIDLE
-decoupling doubled to 20 pF. The drawn cell couples ST to STB and carries more junction on ST,
-which took the write margin of a one at ss from 0.006 to 0.77 of VDD (every sample still
-writes), while the larger junctions on ST help a stored zero at ss (hold_zero 25 mV against
-124 mV on the schematic). The hold ratio rows still miss when cold, because the fixed idle
-level is too low there; an idle level on a diode foot of the ladder meets them at every corner
+decoupling doubled to 20 pF, and which the word-line driver is sized for. The drawn cell couples
+ST to STB and carries more junction on ST, which slows a written one at ss, while the larger
+junctions on ST help a stored zero there. The hold ratio rows still miss when cold, because the
+fixed idle level is too low there; an idle level on a diode foot of the ladder meets them at every corner
 and is kept as a study (doc/idle_level.md), because the schematic macro at fs stopped on a
 numerical error with it. The sense amplifier is a two-tail latch with sampled inputs rather
 than the StrongARM that the specification names, and is listed.
@@ -179,6 +182,7 @@ about 265 CPU minutes, still over the 240 allowed (ci_cpu).
     make layout  # the drawn column in build/layout
     make crossings  # each block's shortest bench at the crossings, written to doc/crossings.md
     make march      # March C- over all 16 words at every corner, written to doc/march_results.md
+    make macro-mismatch  # the macro's checkerboard at ss with two mismatch samples, written to doc/macro_mismatch.md
     make read-codes # the read bench at ss over T_WL codes and with the read floor lowered, for doc/phase_codes.md
 
 `make sim` and `make test` need the tool `signoff`, the project's sign-off command, which is installed on the
@@ -247,7 +251,7 @@ from the T pins, so a code changed in READY applies to the next access.
 |---|---|---|
 | M1 | NMOS 0.15/0.2 | access, between BL and ST; its leakage at VIDLE holds a zero |
 | M2 | two PMOS 0.15/0.13 in series | load of ST, gate STB |
-| M3 | NMOS 0.3/0.3 | driver of STB; long for its lower threshold, so a written one at 0.53 V trips it at ss |
+| M3 | NMOS 0.3/0.5 | driver of STB; long for its lower threshold, so that a written one of about 0.5 V pulls STB down before RL falls at ss |
 | M4 | PMOS 0.15/0.13 | load of STB, in series with M5; minimum, because its gate current lifts a stored zero when cold |
 | M5 | PMOS 0.3/0.13 | loop cut, off while RL is high |
 
@@ -260,9 +264,17 @@ the worst ratio of M1's sink to every other current into ST (the M2 stack, the g
 and M4, junctions), and the row hold_ratio keeps its log above log 2 at mean - 3 sigma. When
 cold, gate current is most of what reaches a stored zero (`make hold-currents` splits it by
 device at every corner). The same ratio averaged with the grounded word-line over the 4/7 of the time
-ACC may be high is the row hold_traffic. The write bench writes a one over a zero in row 0
-and a zero back over it at the default codes, and its rows hold STB (for the one) and ST (for
-the zero) below half of VDD when RL falls and the cut ends. The level of a stored zero at rest (hold_zero) is the
+ACC may be high is the row hold_traffic. The write bench writes a checkerboard and then its
+inverse into row 0 at the default codes, so that every cell of the row flips twice. The row
+holds the drawn column and fifteen more drawn cells, each with a drawn write driver and 26 fF
+for the rest of its bitline, so its word-line and read-line carry all sixteen columns. All
+sixteen row drivers sit on the shared rails, and the other rows carry the other columns by
+their charge. Its rows hold STB of the drawn column's one and ST of its zero below half of VDD
+when RL falls and the cut ends, and count a cell as failed when a written one's ST is below 0.9
+of VDD, or a written zero's above 0.1 of VDD, at the next access. A written one reaches ST only
+as WL less M1's threshold, so at ss the word-line must be at VDD well before RL falls: its
+driver takes the 34 fF line to 90% of VDD 1.0 ns after ACC at ss, 1.3 ns before RL falls. The
+level of a stored zero at rest (hold_zero) is the
 operating point of the column with its drivers and ladder, which is the steady state that a
 long transient approaches. Under traffic, the hold_burst bench makes 200 back-to-back writes
 and reads of ones to row 0 of one column through the sequencer while fifteen rows hold zeros,
@@ -331,8 +343,8 @@ with slow passives. Both are listed in signoff/pending.
 | layout/ | the column's layout script and the sense amplifier's |
 | rtl/ | the sequencer and its d_cosim top |
 | benches/ | ngspice decks, the bench requester and the logic testbenches |
-| scripts/ | netlist generator, the sequencer's logic and reset benches, the command bench of macro_schematic, the kit-rule measurement, the column picture, and the runners of `make hold-currents`, `make standby-split` and `make crossings` |
+| scripts/ | netlist generator, the sequencer's logic and reset benches, the command bench of macro_schematic, the kit-rule measurement, the column picture, and the runners of `make hold-currents`, `make standby-split`, `make crossings` and the result tables of `make march` and `make macro-mismatch` |
 | flow/ | the sequencer's synthesis to kit cells, its stock-flow configuration, constraints and runner, and the cell-count parser |
 | signoff/ | the macro's configuration, the drawn column's configuration, the locked limits and the pending list |
 | tests/ | the project's own tests (`tclsh tests/run.tcl`), their cases and the planted faults |
-| doc/ | the design review table, the design failures met, the crossings table and the column picture |
+| doc/ | the design review table, the design failures met, the crossings, March C- and macro mismatch tables, and the column picture |

@@ -276,16 +276,17 @@ um) pulled STB from 1.19 V (coupled above VDD by RL's rise) only to 1.05 V by th
 M4 and M5 then held STB at 0.69 V and the cell stayed at ST 0.53 V, which reads as zero. The
 trip of the M3 and M4 inverter at ss was 0.54 V, exactly the level a written one reaches.
 
-Fix: M3 is now 0.3/0.3 um, whose longer channel has the lower threshold in this kit, and M4 is
-the minimum 0.15/0.13 um. Their trip at ss falls to 0.46 V, and STB is at 0.1 mV when RL
-falls. Of the variants run (first write at ss in the macro), a minimum M4 alone left STB at
+Fix: M3 became 0.3/0.3 um, whose longer channel has the lower threshold in this kit, and M4
+the minimum 0.15/0.13 um. Their trip at ss fell to 0.46 V, and STB was at 0.1 mV when RL
+fell on the schematic. Of the variants run (first write at ss in the macro), a minimum M4 alone left STB at
 0.85 V when RL fell, M3 at 0.15/0.2 um with the minimum M4 at 0.42 V, and a 0.3/0.13 um M3
 with the old M4 still failed. A stored zero keeps a wide margin, since STB drops by 100 mV
 only when ST reaches 0.41 V (fs) to 0.48 V (ss). The write bench now writes a one over a zero
-and a zero over the one in row 0 with real drivers and the default codes; the old cell fails
-it at ss as the macro did. With the new cell, STB when RL falls is 0.006 of VDD and ST of the
-written zero 0.13 of VDD (mean + 3 sigma of 30 samples at ss), and the macro at ss writes and
-reads all 512 bits (`signoff sim` runs of 2026-12-24, schematic).
+and a zero over the one in row 0 with real drivers and the default codes; the old cell failed
+it at ss as the macro did. With the new cell, STB when RL fell was 0.006 of VDD and ST of the
+written zero 0.13 of VDD (mean + 3 sigma of 30 samples at ss), and the macro at ss wrote and
+read all 512 bits (`signoff sim` runs of 2026-12-24, schematic). The cell and the word-line
+driver changed again for the drawn column (below).
 
 **A stored zero rises at ss, -20 C.** In the hold bench of the CI run the worst stored zero of
 12 a sample stood at 85 mV on average at ss (mean + 3 sigma 320 mV), though the subthreshold
@@ -300,6 +301,43 @@ printed "XSPICE time is behind vtime" several times. A d_cosim output delay of 5
 20 ps ran through, as did gear or a damped trapezoidal rule (xmu 0.3), and was the fastest of
 the three. The 50 ps stand for the sequencer flops' clock to output, so every bench that runs
 the sequencer in d_cosim now uses it.
+
+**Written ones fell back to zero at ss with mismatch.** With a fixed-seed mismatch sample on
+every device, the macro at ss read 15 and 26 of its 512 bits wrong in two samples (`make
+macro-mismatch`, 2026-12-26, before the fix), though nominal devices read every bit. Every
+wrong bit was a written one. The write bench did not show it, because it loaded row 0's
+word-line with one drawn column and 13.5 fF of estimates, about half of the macro's sixteen
+columns, and looked at ST 2.5 ns after the write. With the whole row on the word-line and
+read-line (fifteen more drawn cells with their write drivers, and all sixteen row drivers on
+the rails), 25 to 27 of 480 written ones failed over 30 samples at ss.
+
+The cause was the word-line. At ss it crossed half of VDD 1.18 ns after ACC and reached 90%
+only 0.72 ns before RL fell: 0.29 ns went in the break-before-make chain, 0.50 ns in ACTB and
+ACT, whose 1 um gates drive the sixteen drivers, 0.16 ns in PG, and 0.60 ns in the 0.8 um
+pull-up behind the 2 um header on 34 fF. A written one reaches ST only as WL less M1's
+threshold, and ST was at 0.46 V with STB still at 0.80 V when RL fell. Where M3's subthreshold
+current had not pulled STB far enough by then, M4 and M5 pulled it back up, and ST was left
+near 0.4 V to leak down.
+
+Runs of the full-row write bench at ss (30 samples each, outside CI):
+- RL falling 0.6 ns later, as a measure of time alone: 19 failures;
+- M5 at 0.15/0.3 um, to lower the trip point: 18;
+- M3 at 0.3/0.5 um, whose threshold is 50 mV below that at 0.3 um: 4;
+- M1 at 0.15/0.3 um: none, but STB of the worst written one up to 0.94 of VDD, and M1's
+  leakage at rest would have moved the idle level and the standby current;
+- the word-line chain sized up with the pull-ups at 2/0.13 um and the header at 6/0.13 um:
+  none, and STB of the worst written one 0.61 of VDD, but standby_vidle_error at ff went from
+  8.3 to 17.9 mV against 9 mV, because the header leaks into VIDLE; a header of 8/0.18 um still
+  gave 11.4 mV.
+
+Fix: the last delay inverter of wl_rails is three times wider, the NAND pull-down for ACTB 3 um
+and the ACT pull-up 5 um, the pull-ups 2.5/0.18 um and the header 5/0.25 um, whose longer
+channels leak less per drive. M3 is 0.3/0.5 um in the drawn cell. The word-line now crosses
+half of VDD 0.78 ns after ACC and 90% 1.0 ns after it, and a nominal one has ST at 0.86 V when
+RL falls. Over 30 samples at ss, no cell fails and write_one is 0.42 of VDD against 0.5 (the
+faster driver alone gave 0.71). standby_vidle_error at ff is 6.6 mV, standby at tt 230 nA, of
+which M3's lower threshold adds about 8 nA, and hold_zero at ss 39 mV (`signoff sim`,
+2026-12-26).
 
 **Every current into a stored zero.** A copy of the cell with zero-volt sources on each
 terminal at ST, in the hold deck's column at rest, splits the current by device (make
