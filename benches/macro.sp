@@ -49,6 +49,10 @@ xbaddr1 addr1 addr1_a vdd 0 sg13g2_buf_1
 xbaddr2 addr2 addr2_a vdd 0 sg13g2_buf_1
 xbaddr3 addr3 addr3_a vdd 0 sg13g2_buf_1
 
+* KEEP's 40 um line to the ladder. Without its wire, a trapezoidal run of the schematic macro
+* at ff stopped on a time step too small at this buffer's inner node.
+cw_keep keep 0 8f
+
 * DIN: one kit buffer a bit, from the even or odd line of the checkerboard
 xbdin0 din0 deven_a vdd 0 sg13g2_buf_1
 xbdin1 din1 dodd_a vdd 0 sg13g2_buf_1

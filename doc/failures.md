@@ -433,6 +433,14 @@ timed firing then left the input only 22 mV past the offset at ss, so it correct
 
 ## Benches and tools
 
+**Time step at the KEEP buffer at ff.** After the word-line driver was sized up, the clean-clone
+CI run of 2026-12-26 at 09:45 stopped the schematic macro at ff at 63.6 ns on a time step too
+small, with the trouble at the inner node of the bench's KEEP buffer, while a write's word-line
+rose; the extracted macro and the other corners ran through. The same deck with the KEEP line's
+8 fF of wire at that buffer, as every other control line has, ran through to the end with 0
+wrong bits (9.7 mV of sag), and so did a damped trapezoidal rule (xmu 0.3), which was not
+kept. The wire is in the macro deck now.
+
 **A d_cosim library rewritten during a run.** make copied a new library over one that a running
 ngspice had loaded, which then crashed. The Makefiles now copy to a new name and move it into
 place.
