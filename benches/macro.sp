@@ -49,10 +49,6 @@ xbaddr1 addr1 addr1_a vdd 0 sg13g2_buf_1
 xbaddr2 addr2 addr2_a vdd 0 sg13g2_buf_1
 xbaddr3 addr3 addr3_a vdd 0 sg13g2_buf_1
 
-* KEEP's 40 um line to the ladder. Without its wire, a trapezoidal run of the schematic macro
-* at ff stopped on a time step too small at this buffer's inner node.
-cw_keep keep 0 8f
-
 * DIN: one kit buffer a bit, from the even or odd line of the checkerboard
 xbdin0 din0 deven_a vdd 0 sg13g2_buf_1
 xbdin1 din1 dodd_a vdd 0 sg13g2_buf_1
@@ -103,8 +99,10 @@ save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout1
 stop when v(done) > 1
 
 * Trapezoidal integration and a 0.1 mV Newton tolerance take a fifth fewer iterations than
-* gear here, with the same bits and the same sag to 0.1 mV at tt
-option method=trap vntol=1e-4 abstol=1e-10
+* gear here, with the same bits and the same sag to 0.1 mV at tt. The bench's READY and KEEP
+* buffers drive almost no load, and plain trapezoidal steps kept their outputs ringing by
+* 11 mV from step to step until a run stopped on a time step too small there; xmu 0.3 damps it.
+option method=trap xmu=0.3 vntol=1e-4 abstol=1e-10
 tran 0.2n 800n
 let last = length(v(done)) - 1
 let half = 0.5*v(vdd)[last]

@@ -433,13 +433,16 @@ timed firing then left the input only 22 mV past the offset at ss, so it correct
 
 ## Benches and tools
 
-**Time step at the KEEP buffer at ff.** After the word-line driver was sized up, the clean-clone
+**Time step at the bench's buffers.** After the word-line driver was sized up, the clean-clone
 CI run of 2026-12-26 at 09:45 stopped the schematic macro at ff at 63.6 ns on a time step too
-small, with the trouble at the inner node of the bench's KEEP buffer, while a write's word-line
-rose; the extracted macro and the other corners ran through. The same deck with the KEEP line's
-8 fF of wire at that buffer, as every other control line has, ran through to the end with 0
-wrong bits (9.7 mV of sag), and so did a damped trapezoidal rule (xmu 0.3), which was not
-kept. The wire is in the macro deck now.
+small, with the trouble at the inner node of the bench's KEEP buffer; the extracted macro and
+the other corners ran through. Giving the KEEP line 8 fF of wire let ff run through but moved
+the stop to tt at 13.4 ns, at the same node (CI run of 10:56). The saved waveforms showed the
+cause: the bench's READY and KEEP buffers (kit buf_4) drive almost no load, and after each edge
+plain trapezoidal steps kept READY ringing by 11 mV from one step to the next, so the step sizes
+depended on every other edge in the macro. A damped trapezoidal rule (xmu 0.3) lets the ringing
+decay within five steps; with it the deck ran through at tt and at ff (0 wrong bits, 9.5 mV of
+sag at ff) and took 7% less time at ff. The wire on KEEP was taken out again.
 
 **A d_cosim library rewritten during a run.** make copied a new library over one that a running
 ngspice had loaded, which then crashed. The Makefiles now copy to a new name and move it into
