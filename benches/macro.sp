@@ -98,11 +98,10 @@ save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout1
 * DONE and the counts ramp together; stop near the top of the ramp
 stop when v(done) > 1
 
-* Trapezoidal integration and a 0.1 mV Newton tolerance take a fifth fewer iterations than
-* gear here, with the same bits and the same sag to 0.1 mV at tt. The bench's READY and KEEP
-* buffers drive almost no load, and plain trapezoidal steps kept their outputs ringing by
-* 11 mV from step to step until a run stopped on a time step too small there; xmu 0.3 damps it.
-option method=trap xmu=0.3 vntol=1e-4 abstol=1e-10
+* Gear integration. The bench's kit buffers, fed by the bridges and driving almost no load,
+* kept ringing under trapezoidal steps, and runs stopped on a time step too small at their
+* inner nodes; a 0.1 mV Newton tolerance is kept.
+option method=gear vntol=1e-4 abstol=1e-10
 tran 0.2n 800n
 let last = length(v(done)) - 1
 let half = 0.5*v(vdd)[last]

@@ -31,13 +31,15 @@ bench that uses it simulates its capacitance extraction; the rest of the macro (
 drivers, ladder, idle buffer, control buffers) is schematic. signoff labels a row "on the
 schematic" whenever any block of its bench is schematic, so the column's rows below say which
 view the column had. macro_schematic forces the column's schematic with its estimated wire
-loads. The figures come from the CI run on a clean clone of 2026-12-25 at 00:55 (commit 1be17fe, the
-same circuits and benches as now), except standby and energy, whose stored pattern failed to
-load in that run and which come from `signoff sim` runs of 2026-12-25 on the same extracted
-column. Mismatch figures use 30 fixed-seed samples a corner. The sequencer's rows, and the rows
+loads. Rows without a mark come from the CI run on a clean clone of 2026-12-25 at 00:55 (commit
+1be17fe), made before the word-line driver and M3 were resized. The CI run of the present
+circuits on a clean clone of 2026-12-26 at 09:45 (commit b1bb2d9) gave every one of those rows
+the same status, except hold_burst_peak, which it met, and checkerboard_schematic at ff, whose
+run stopped on a time step too small. Figures taken from that run are marked "(CI of b1bb2d9)". Mismatch
+figures use 30 fixed-seed samples a corner. The sequencer's rows, and the rows
 marked "(2026-12-26 run)", come from `make seq-bench seq-reset seqflow` and `signoff sim` runs of
 the present sequencer made on 2026-12-26 between 05:50 and 06:30 UTC, one bench at one corner,
-not from that CI run. The rows marked "(2026-12-26 write run)" come from `signoff sim` runs of
+not from a CI run. The rows marked "(2026-12-26 write run)" come from `signoff sim` runs of
 the present word-line driver and cell made on 2026-12-26 between 09:10 and 09:40 UTC, and the
 mismatch samples of the whole macro from `make macro-mismatch` in the same window. The kit-cell
 sequencer carries 1.5 fF of estimated wire on every internal net in every bench that uses it.
@@ -51,12 +53,12 @@ drawn column, R22).
 |---|---|---|---|---|---|
 | function_tt, checkerboard and inverse on all 16 words | 0 bits | 0 bits on the analog count (32 strobes, requester's count 0, no desync; 2026-12-25 run) | tt | macro, extracted | met |
 | checkerboard | 0 bits | 0 bits at every corner (RTL sequencer through d_cosim); with the kit-cell sequencer at ss, words 0 and 15 written to the inverse of the stored checkerboard and read back with 0 wrong bits at -20 C and 85 C (2026-12-26 write run); at ss with fixed-seed mismatch, 0 wrong bits in each of two samples (make macro-mismatch, Macro at ss with mismatch) | all | macro, extracted; read, extracted, kit-cell sequencer | met |
-| checkerboard_schematic | 0 bits | 0 bits at every corner | all | macro_schematic, schematic | met |
+| checkerboard_schematic | 0 bits | 0 bits at ss, ff and sf (CI run of 2026-12-26 at 11:46, commit a94146d, damped trapezoidal steps, whose run at tt stopped at a bench buffer); the deck now integrates with gear (Design failures, Benches and tools) | all | macro_schematic, schematic | met at ss, ff and sf |
 | read_cycle, clock edge to latched data | 8 ns | 7.64 ns, every bit right; 7.62 ns at 85 C (2026-12-26 write run) | ss | read, extracted, kit-cell sequencer | met |
 | read_errors (project), two reads after writes that flip every cell of words 0 and 15, requests in READY's second cycle | 0 bits | 0 (2026-12-26 write run) | ss | read, extracted, kit-cell sequencer | met |
 | read_errors_hot (project), the same at 85 C | 0 bits | 0 (2026-12-26 write run) | ss, 85 C | read, extracted, kit-cell sequencer | met |
 | read_cycle_stretch | 5 ns | 7.64 ns | ss | read, extracted, kit-cell sequencer | missed (stretch) |
-| sense_margin, mean - 3 sigma | 40 mV | 217 (tt), 166 (ss), 232 (ff), 186 (sf), 238 (fs) mV | all | sense, two extracted columns on the ladder | met |
+| sense_margin, mean - 3 sigma | 40 mV | 214 (tt), 175 (ss), 228 (ff), 183 (sf), 234 (fs) mV (CI of b1bb2d9) | all | sense, two extracted columns on the ladder | met |
 | hold_zero, mean + 3 sigma | 150 mV | 0.35 (tt), 39.0 (ss), 2.5 (ff), 7.0 (sf), 0.9 (fs) mV (2026-12-26 write run) | all | hold, extracted | met |
 | hold_one | every sample | every sample | all | hold, extracted | met |
 | standby, 75% zeros, ladder included | 400 nA | 230 nA (2026-12-26 write run), macro only; the leakage of the sequencer's kit cells is not included | tt | standby, extracted | met |
@@ -68,7 +70,7 @@ drawn column, R22).
 | sequencer_bench, failures | 0 | 0 | - | sequencer | met |
 | sequencer_reset, unknown outputs | 0 | 0 | - | sequencer (Icarus) | met |
 | sequencer_violations | 0 | 0 | - | seqflow | met |
-| sequencer_slack_slow | 0 ns | -0.063 ns | slow library | seqflow | missed |
+| sequencer_slack_slow | 0 ns | -0.063 ns (-0.044 ns in the CI of b1bb2d9) | slow library | seqflow | missed |
 | sequencer_slack_fast | 0 ns | +0.127 ns | fast library | seqflow | met |
 | seq_cells_phases (project) | 0 phases | 0 at every corner (2026-12-26 run) | all | seq_cells, Yosys netlist with wire | met |
 | seq_cells_ready_pulses (project) | 0 pulses | 0 at every corner (2026-12-26 run) | all | seq_cells, Yosys netlist with wire | met |
@@ -87,11 +89,11 @@ drawn column, R22).
 | hold_ratio (project), log10 of worst of 16, mean - 3 sigma | 0.301 | 1.83 (tt), -0.08 (ss), 1.93 (ff), 0.58 (sf), 2.98 (fs) (2026-12-26 write run) | all | hold, extracted | missed at ss |
 | hold_traffic (project), the same at an idle share of 3/7 | 0.301 | 1.46 (tt), -0.44 (ss), 1.57 (ff), 0.22 (sf), 2.62 (fs) (2026-12-26 write run) | all | hold, extracted | missed at ss and sf |
 | standby_vidle_error (project), mean + 3 sigma | 9 mV | 1.4 (tt), 0.9 (ss), 6.6 (ff), 5.4 (sf), 2.0 (fs) mV (2026-12-26 write run) | all | hold, extracted | met |
-| hold_burst (project), highest stored zero of 15 rows after 200 writes and reads of ones | 150 mV | 2.4 (sf), -1.7 (fs), -0.5 (ff) mV | sf, fs, ff | hold_burst, nominal devices, extracted | met |
-| hold_burst_peak (project), the same at any time in the burst | 150 mV | 121.7 (sf), 149.8 (fs), 152.0 (ff) mV | sf, fs, ff | hold_burst, extracted | missed at ff |
+| hold_burst (project), highest stored zero of 15 rows after 200 writes and reads of ones | 150 mV | 3.4 (sf), -1.0 (fs), -0.2 (ff) mV (CI of b1bb2d9) | sf, fs, ff | hold_burst, nominal devices, extracted | met |
+| hold_burst_peak (project), the same at any time in the burst | 150 mV | 114.5 (sf), 138.2 (fs), 137.6 (ff) mV (CI of b1bb2d9) | sf, fs, ff | hold_burst, extracted | met |
 | hold_burst_read (project), read-back after the burst | 0 bits | 0 (at ff on the analog count, 2026-12-25 run) | sf, fs, ff | hold_burst, extracted | met |
-| hold_burst_longest (project), hold_burst at codes 0, 0, 7, 3 | 150 mV | 2.5 mV | sf | hold_burst, extracted | met |
-| idle_sag (project) | 10 mV | 13.0 (tt), 12.4 (ss), 15.2 (ff), 14.9 (sf), 14.9 (fs) mV | all | macro, extracted | missed |
+| hold_burst_longest (project), hold_burst at codes 0, 0, 7, 3 | 150 mV | 2.9 mV (CI of b1bb2d9) | sf | hold_burst, extracted | met |
+| idle_sag (project) | 10 mV | 13.1 (tt), 12.1 (ss), 15.2 (ff), 14.8 (sf), 15.3 (fs) mV (CI of b1bb2d9) | all | macro, extracted | missed |
 
 The drawn column changed several figures against the schematic. Its bitline carries 28 fF of
 wiring instead of the estimated 6 fF, so a one reaches less of its level by the sense instant
@@ -130,18 +132,15 @@ prints first.
 
 ### Simulation time
 
-The CI run of 2026-12-26 at 06:14 on a clean clone (commit 2823360, 8 cores) took 70.1 minutes
-of wall time and ended SIGNOFF OPEN for rumzo, with 36 of 44 spec items passed and every failing
-row on the pending list, and SIGNOFF PASS for the column. Read with the shared bench-times tool
-from the run folders, its benches took 359.1 minutes (macro_schematic 96.2, macro 95.4, sense
-44.4, seq_cells 36.0, energy 19.8, hold_burst 19.6, read 13.9, hold 9.2, reset 8.4, standby 7.0,
-seqflow 3.9, the rest 5.4), and the three planted faults of the macro's configuration 18.8
+The CI run of 2026-12-26 at 09:45 on a clean clone (commit b1bb2d9, 8 cores) took 58.0 minutes
+of wall time. Read with the shared bench-times tool from the run folders, its benches took 293.3
+minutes (macro 85.5, macro_schematic 69.5 with its run at ff stopped early, sense 35.5,
+seq_cells 27.8, energy 15.9, hold_burst 14.4, read 12.3, hold 8.1, write 7.8, reset 6.7, standby
+4.9, seqflow 3.0, the rest 1.9), and the three planted faults of the macro's configuration 15.4
 minutes of wall time more. These are wall minutes of runs that shared the cores, so they
-overstate the CPU time, but the total is over the 240 allowed and the wall time over the 60
-minutes (ci_cpu). The sense and macro runs, unchanged since the run of 2026-12-25 at 15:23
-(51.0 minutes, 249.6 bench minutes), took longer in this one, so part of the rise is the
-machine's load; the rest is seq_cells and read, which now carry wire and run at ss, 85 C too.
-The older figures below are kept for comparison.
+overstate the CPU time, but the total is over the 240 allowed (ci_cpu). The macro deck has since
+gone back to gear integration, which takes about a fifth more iterations in its ten runs. The
+older figures below are kept for comparison.
 
 Minutes of each bench's runs in the CI run of 2026-12-24 at 21:29 on a clean clone (8 cores,
 every run on one ngspice thread, read with the shared bench-times tool from the run folders'

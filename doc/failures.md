@@ -441,8 +441,12 @@ the stop to tt at 13.4 ns, at the same node (CI run of 10:56). The saved wavefor
 cause: the bench's READY and KEEP buffers (kit buf_4) drive almost no load, and after each edge
 plain trapezoidal steps kept READY ringing by 11 mV from one step to the next, so the step sizes
 depended on every other edge in the macro. A damped trapezoidal rule (xmu 0.3) lets the ringing
-decay within five steps; with it the deck ran through at tt and at ff (0 wrong bits, 9.5 mV of
-sag at ff) and took 7% less time at ff. The wire on KEEP was taken out again.
+decay within five steps; with it the deck ran past the stop at tt, and at ff to the end (0
+wrong bits, 9.5 mV of sag) in 7% less time. The wire on KEEP was taken out again. The next CI
+run (11:46) then stopped the schematic macro at tt at 30.5 ns at the inner node of a DIN
+buffer, another bench buffer fed by a bridge. The macro deck is back on gear integration, the
+kit setting, which ran past both stops (tt to 36 ns, ff to 70 ns, by hand) and costs about a
+fifth more iterations than the trapezoidal rule.
 
 **A d_cosim library rewritten during a run.** make copied a new library over one that a running
 ngspice had loaded, which then crashed. The Makefiles now copy to a new name and move it into
